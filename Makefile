@@ -1,0 +1,44 @@
+# Brown-out reset macro
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bor_div bor_bias bor_cmp bor_clamp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQ := build/seq/bor_seq.spice
+CONFIGS := $(wildcard signoff/*.toml)
+BENCH ?= brownout
+CORNER ?= tt
+
+export PDK_ROOT
+export TMPDIR ?= /tmp
+
+.PHONY: all views sim test clean
+
+all: views
+	signoff sim signoff/bor.toml brownout --corner tt
+
+views: $(NETLISTS) $(SEQ)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+build/seq/bor_seq.v: rtl/bor_seq.sv scripts/seq_synth.tcl
+	yosys -q -c scripts/seq_synth.tcl
+
+$(SEQ): build/seq/bor_seq.v scripts/seq_spice.tcl
+	tclsh scripts/seq_spice.tcl $< $@
+
+sim: views
+	signoff sim signoff/bor.toml $(BENCH) --corner $(CORNER)
+
+test: views
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

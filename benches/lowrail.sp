@@ -1,0 +1,69 @@
+lowrail: reset held between 1.2 V and the falling trip
+.include spice/bor_top.spice
+.include benches/fixture.spice
+.param en_at=1u en_off=1 vref_v=0.4 clk_at=2u
+
+* 0 to 1.98 V and back to 1.2 V at 1 V/ms, enabled throughout
+vdd vdd 0 pwl(0 0 1.98m 1.98 2.76m 1.2)
+
+.control
+set num_threads=1
+save v(vdd) v(rst_n) v(xdut.cmp) v(xdut.ok) v(xdut.pg)
+tran 20n 2.76m
+
+* falling trip of this deck, on the way down
+let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)
+let t_trip = 0
+meas tran t_trip when cmp_mid=0 fall=1 td=1.98m
+let vtrip = 1.98 - (t_trip - 1.98m)*1k
+
+* windows: up from 1.2 V to the trip, down from the trip less 2 mV to 1.2 V
+let up_from = 1.2m
+let up_to = vtrip*1m
+let down_from = 1.98m + (1.98 - (vtrip - 0.002))*1m
+let down_to = 2.76m
+if t_trip = 0
+  let up_to = 1.98m
+  let down_from = 1.98m
+end
+
+* highest ratios to VDD in both windows
+let rst_ratio = v(rst_n)/(v(vdd) + 1m)
+let pg_ratio = v(xdut.pg)/(v(vdd) + 1m)
+let cmp_ratio = v(xdut.cmp)/(v(vdd) + 1m)
+meas tran rst_up max rst_ratio from=$&up_from to=$&up_to
+meas tran rst_down max rst_ratio from=$&down_from to=$&down_to
+meas tran pg_up max pg_ratio from=$&up_from to=$&up_to
+meas tran pg_down max pg_ratio from=$&down_from to=$&down_to
+meas tran cmp_up max cmp_ratio from=$&up_from to=$&up_to
+meas tran cmp_down max cmp_ratio from=$&down_from to=$&down_to
+let rst_frac = rst_up
+let pg_frac = pg_up
+let cmp_frac = cmp_up
+if rst_down > rst_frac
+  let rst_frac = rst_down
+end
+if pg_down > pg_frac
+  let pg_frac = pg_down
+end
+if cmp_down > cmp_frac
+  let cmp_frac = cmp_down
+end
+if t_trip = 0
+  let rst_frac = 1
+  let pg_frac = 1
+end
+
+* VDD at which OK rises on the way up
+let ok_mid = v(xdut.ok) - 0.5*v(vdd)
+let t_ok_rise = 0
+meas tran t_ok_rise when ok_mid=0 rise=1 td=0.5m
+let ok_rise_v = t_ok_rise*1k
+
+echo "vtrip_fall = $&vtrip"
+echo "rst_frac = $&rst_frac"
+echo "pg_frac = $&pg_frac"
+echo "cmp_frac = $&cmp_frac"
+echo "ok_rise_v = $&ok_rise_v"
+.endc
+.end

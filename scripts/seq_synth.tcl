@@ -1,0 +1,23 @@
+# Sequencer synthesis to sky130_fd_sc_hd
+#
+# Run as: yosys -c scripts/seq_synth.tcl  (writes build/seq/bor_seq.v)
+
+yosys -import
+
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+file mkdir build/seq
+
+# Read and elaborate
+read_slang rtl/bor_seq.sv --top bor_seq
+hierarchy -check -top bor_seq
+synth -top bor_seq -flatten
+
+# Map flops, logic and constants
+dfflibmap -liberty $liberty
+abc -liberty $liberty
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+opt_clean -purge
+
+# Report and write
+tee -o build/seq/bor_seq.stat stat -liberty $liberty
+write_verilog -noattr -noexpr build/seq/bor_seq.v

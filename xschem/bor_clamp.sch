@@ -1,0 +1,176 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=VBP}
+C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=VBN}
+C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=VREF}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=CMP}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=RDY}
+C {devices/opin.sym} -400 -440 0 0 {name=p9 lab=OK}
+C {devices/opin.sym} -400 -420 0 0 {name=p10 lab=PG}
+C {devices/opin.sym} -400 -400 0 0 {name=p11 lab=RST_N}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 0 0 0 {name=M_TAIL W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=TAIL}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
+T {5/2: one tail unit, Iref from VBP} -20 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 340 0 0 0 {name=M_REP1 W=0.8 L=20 body=TAIL nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 360 30 0 1 {name=l4 lab=R1}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l5 lab=VREF}
+C {devices/lab_pin.sym} 360 -30 0 1 {name=l6 lab=TAIL}
+T {0.8/20: replica input, well on its tail} 320 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 680 0 0 0 {name=M_REP2 W=0.8 L=20 body=TAIL nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 700 30 0 1 {name=l7 lab=R2}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l8 lab=VREF}
+C {devices/lab_pin.sym} 700 -30 0 1 {name=l9 lab=R1}
+T {0.8/20: replica input, well on its tail} 660 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1020 0 0 0 {name=M_REP3 W=0.8 L=20 body=TAIL nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1040 30 0 1 {name=l10 lab=R3}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l11 lab=VREF}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l12 lab=R2}
+T {0.8/20: replica input, well on its tail} 1000 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1360 0 0 0 {name=M_REP4 W=0.8 L=10 body=TAIL nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1380 30 0 1 {name=l13 lab=X}
+C {devices/lab_pin.sym} 1340 0 0 0 {name=l14 lab=VREF}
+C {devices/lab_pin.sym} 1380 -30 0 1 {name=l15 lab=R3}
+T {0.8/10: hysteresis segment, shorted while OK is high} 1340 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 0 0 0 {name=M_BYP W=0.42 L=0.35 body=TAIL nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l16 lab=X}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l17 lab=OKB}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l18 lab=R3}
+T {0.42/0.35: bypass switch} 1680 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 260 0 0 {name=M_SINK1 W=5 L=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=X}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l20 lab=VBN}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l21 lab=SINK}
+T {5/2 pair in series: Iref/2 sink} -20 305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 260 0 0 {name=M_SINK2 W=5 L=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 230 0 1 {name=l22 lab=SINK}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l23 lab=VBN}
+C {devices/lab_pin.sym} 360 290 0 1 {name=l24 lab=VSS}
+T {5/2: second sink unit} 320 305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 260 0 0 {name=M_LEAK W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 230 0 1 {name=l25 lab=X}
+C {devices/lab_pin.sym} 660 260 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 700 290 0 1 {name=l27 lab=VSS}
+T {off-state leaker: holds X low with no bias} 660 305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1020 260 0 0 {name=M_OKN1 W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 230 0 1 {name=l28 lab=OKB}
+C {devices/lab_pin.sym} 1000 260 0 0 {name=l29 lab=X}
+C {devices/lab_pin.sym} 1040 290 0 1 {name=l30 lab=OKN}
+T {L=0.35: low leakage at 125 C} 1000 305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1360 260 0 0 {name=M_OKN2 W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 230 0 1 {name=l31 lab=OKN}
+C {devices/lab_pin.sym} 1340 260 0 0 {name=l32 lab=EN}
+C {devices/lab_pin.sym} 1380 290 0 1 {name=l33 lab=VSS}
+T {L=0.35: low leakage at 125 C} 1340 305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 260 0 0 {name=M_OKP1 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 290 0 1 {name=l34 lab=OKB}
+C {devices/lab_pin.sym} 1680 260 0 0 {name=l35 lab=X}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l36 lab=VDD}
+T {L=0.35: low leakage at 125 C} 1680 305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 520 0 0 {name=M_OKP2 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l37 lab=OKB}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l38 lab=EN}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l39 lab=VDD}
+T {L=0.35: low leakage at 125 C} -20 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 520 0 0 {name=M_OKIN W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 490 0 1 {name=l40 lab=OK}
+C {devices/lab_pin.sym} 320 520 0 0 {name=l41 lab=OKB}
+C {devices/lab_pin.sym} 360 550 0 1 {name=l42 lab=VSS}
+T {L=0.35: low leakage at 125 C} 320 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 520 0 0 {name=M_OKIP W=0.84 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 550 0 1 {name=l43 lab=OK}
+C {devices/lab_pin.sym} 660 520 0 0 {name=l44 lab=OKB}
+C {devices/lab_pin.sym} 700 490 0 1 {name=l45 lab=VDD}
+T {2x pull-up} 660 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1020 520 0 0 {name=M_PGN1 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 490 0 1 {name=l46 lab=PGB}
+C {devices/lab_pin.sym} 1000 520 0 0 {name=l47 lab=CMP}
+C {devices/lab_pin.sym} 1040 550 0 1 {name=l48 lab=PG1}
+T {NAND3 stack, L=0.35} 1000 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1360 520 0 0 {name=M_PGN2 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 490 0 1 {name=l49 lab=PG1}
+C {devices/lab_pin.sym} 1340 520 0 0 {name=l50 lab=OK}
+C {devices/lab_pin.sym} 1380 550 0 1 {name=l51 lab=PG2}
+T {NAND3 stack, L=0.35} 1340 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 520 0 0 {name=M_PGN3 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 490 0 1 {name=l52 lab=PG2}
+C {devices/lab_pin.sym} 1680 520 0 0 {name=l53 lab=EN}
+C {devices/lab_pin.sym} 1720 550 0 1 {name=l54 lab=VSS}
+T {NAND3 stack, L=0.35} 1680 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 780 0 0 {name=M_PGP1 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l55 lab=PGB}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l56 lab=CMP}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l57 lab=VDD}
+T {L=0.35: low leakage at 125 C} -20 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 340 780 0 0 {name=M_PGP2 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 810 0 1 {name=l58 lab=PGB}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l59 lab=OK}
+C {devices/lab_pin.sym} 360 750 0 1 {name=l60 lab=VDD}
+T {L=0.35: low leakage at 125 C} 320 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 780 0 0 {name=M_PGP3 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 810 0 1 {name=l61 lab=PGB}
+C {devices/lab_pin.sym} 660 780 0 0 {name=l62 lab=EN}
+C {devices/lab_pin.sym} 700 750 0 1 {name=l63 lab=VDD}
+T {L=0.35: low leakage at 125 C} 660 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1020 780 0 0 {name=M_PGIN W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 750 0 1 {name=l64 lab=PG}
+C {devices/lab_pin.sym} 1000 780 0 0 {name=l65 lab=PGB}
+C {devices/lab_pin.sym} 1040 810 0 1 {name=l66 lab=VSS}
+T {drives four RESET_B pins} 1000 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1360 780 0 0 {name=M_PGIP W=1.3 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 810 0 1 {name=l67 lab=PG}
+C {devices/lab_pin.sym} 1340 780 0 0 {name=l68 lab=PGB}
+C {devices/lab_pin.sym} 1380 750 0 1 {name=l69 lab=VDD}
+T {2x pull-up} 1340 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 780 0 0 {name=M_RSTN1 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 750 0 1 {name=l70 lab=RSTB}
+C {devices/lab_pin.sym} 1680 780 0 0 {name=l71 lab=RDY}
+C {devices/lab_pin.sym} 1720 810 0 1 {name=l72 lab=RST1}
+T {NAND3 stack, L=0.35} 1680 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 1040 0 0 {name=M_RSTN2 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l73 lab=RST1}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l74 lab=OK}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l75 lab=RST2}
+T {NAND3 stack, L=0.35} -20 1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 1040 0 0 {name=M_RSTN3 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 1010 0 1 {name=l76 lab=RST2}
+C {devices/lab_pin.sym} 320 1040 0 0 {name=l77 lab=EN}
+C {devices/lab_pin.sym} 360 1070 0 1 {name=l78 lab=VSS}
+T {NAND3 stack, L=0.35} 320 1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 1040 0 0 {name=M_RSTP1 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1070 0 1 {name=l79 lab=RSTB}
+C {devices/lab_pin.sym} 660 1040 0 0 {name=l80 lab=RDY}
+C {devices/lab_pin.sym} 700 1010 0 1 {name=l81 lab=VDD}
+T {L=0.35: low leakage at 125 C} 660 1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1020 1040 0 0 {name=M_RSTP2 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1070 0 1 {name=l82 lab=RSTB}
+C {devices/lab_pin.sym} 1000 1040 0 0 {name=l83 lab=OK}
+C {devices/lab_pin.sym} 1040 1010 0 1 {name=l84 lab=VDD}
+T {L=0.35: low leakage at 125 C} 1000 1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1360 1040 0 0 {name=M_RSTP3 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1070 0 1 {name=l85 lab=RSTB}
+C {devices/lab_pin.sym} 1340 1040 0 0 {name=l86 lab=EN}
+C {devices/lab_pin.sym} 1380 1010 0 1 {name=l87 lab=VDD}
+T {L=0.35: low leakage at 125 C} 1340 1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 1040 0 0 {name=M_RSTIN W=1 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1010 0 1 {name=l88 lab=RST_N}
+C {devices/lab_pin.sym} 1680 1040 0 0 {name=l89 lab=RSTB}
+C {devices/lab_pin.sym} 1720 1070 0 1 {name=l90 lab=VSS}
+T {drives buf_4 and 50 fF wire} 1680 1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 1300 0 0 {name=M_RSTIP W=2 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l91 lab=RST_N}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l92 lab=RSTB}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l93 lab=VDD}
+T {2x pull-up} -20 1345 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2040 0 0 0 {name=C_est_RST_N m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2040 -30 0 0 {name=l94 lab=RST_N}
+C {devices/lab_pin.sym} 2040 30 0 0 {name=l95 lab=VSS}
+T {estimated wire load: buf_4 input and route} 2020 45 0 0 0.15 0.15 {}
