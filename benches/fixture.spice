@@ -10,8 +10,14 @@ edrv vdd_drv 0 vdd 0 1
 vref_src vref_s 0 {vref_v}
 rvref vref_s vref 10k
 
-* clock, 32 kHz with 15 ns edges at the driver's supply, 1 kOhm source
-vclk_unit clk_unit 0 pulse(0 1 {clk_at} 15n 15n 15.61u 31.25u)
+* clock, 32 kHz with 16 ns edges at the driver's supply, 1 kOhm source
+* Each edge has a corner every 1 ns so that ngspice steps through the switching of the hd cells
+* instead of across it.
+vclk_unit clk_unit 0 pwl(0n 0 1n 0.0625 2n 0.125 3n 0.1875 4n 0.25 5n 0.3125 6n 0.375 7n 0.4375
++ 8n 0.5 9n 0.5625 10n 0.625 11n 0.6875 12n 0.75 13n 0.8125 14n 0.875 15n 0.9375 16n 1
++ 15625n 1 15626n 0.9375 15627n 0.875 15628n 0.8125 15629n 0.75 15630n 0.6875 15631n 0.625
++ 15632n 0.5625 15633n 0.5 15634n 0.4375 15635n 0.375 15636n 0.3125 15637n 0.25 15638n 0.1875
++ 15639n 0.125 15640n 0.0625 15641n 0 31.25u 0) r=0 td={clk_at}
 bclk clk_s 0 v = v(vdd_drv)*v(clk_unit)
 rclk clk_s clk 1k
 

@@ -13,8 +13,13 @@ hierarchy -check -top bor_seq
 synth -top bor_seq -flatten
 
 # Map flops, logic and constants
+read_liberty -lib $liberty
 dfflibmap -liberty $liberty
 abc -liberty $liberty
+
+# Buffer the clock, because the hd flops race through on the pin's 10 to 20 ns edges
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_1/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_1 X:A
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 
