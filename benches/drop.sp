@@ -2,37 +2,44 @@ drop: reset assertion on a fast supply drop
 .include spice/bor_top.spice
 .include benches/fixture.spice
 .param en_at=5u en_off=1 vref_v=0.4 clk_at=2u
+.param t_bottom={40u + (vdd - 1.5)/1k} t_back={40u + 2*(vdd - 1.5)/1k}
+.param t_drop={t_back + 180u} t_low={t_drop + (vdd - 1.2)/1meg} t_end={t_drop + 10u}
 
-* find the trip on a slow dip, hold 1.8 V for the release, then 1 V/us down to 1.2 V
-vdd vdd 0 pwl(0 1.8 40u 1.8 340u 1.5 640u 1.8 820u 1.8 820.6u 1.2 830u 1.2)
+* find the trip on a slow dip from the corner supply, hold it while reset is released,
+* then fall at 1 V/us to 1.2 V
+vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t_bottom} 1.5 {t_back} {vdd} {t_drop} {vdd} {t_low} 1.2 {t_end} 1.2)
+.tran 20n {t_end}
 
 .control
 set num_threads=1
 save v(vdd) v(rst_n) v(xdut.cmp) v(xdut.ok)
-tran 20n 830u
+run
+let level = v(vdd)[0]
+let t_drop = 40u + 2*(level - 1.5)/1k + 180u
 
 * falling trip of this deck
 let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)
 let t_trip = 0
 meas tran t_trip when cmp_mid=0 fall=1 td=40u
-let vtrip = 1.8 - (t_trip - 40u)*1k
+let vtrip = level - (t_trip - 40u)*1k
 
 * reset must be released before the drop
 let rst_ratio = v(rst_n)/v(vdd)
+let t_check = t_drop - 1u
 let released = 0
-meas tran released find rst_ratio at=819u
+meas tran released find rst_ratio at=$&t_check
 
 * from VDD at the trip less 50 mV to RST_N low
-let t_cross = 820u + (1.8 - (vtrip - 0.05))/1e6
+let t_cross = t_drop + (level - (vtrip - 0.05))/1e6
 let rst_low = rst_ratio - 0.1
 let cmp_low = v(xdut.cmp)/v(vdd) - 0.5
 let ok_low = v(xdut.ok)/v(vdd) - 0.5
 let t_rst_low = 0
 let t_cmp_low = 0
 let t_ok_low = 0
-meas tran t_rst_low when rst_low=0 fall=1 td=819u
-meas tran t_cmp_low when cmp_low=0 fall=1 td=819u
-meas tran t_ok_low when ok_low=0 fall=1 td=819u
+meas tran t_rst_low when rst_low=0 fall=1 td=$&t_check
+meas tran t_cmp_low when cmp_low=0 fall=1 td=$&t_check
+meas tran t_ok_low when ok_low=0 fall=1 td=$&t_check
 
 * failing figure when the trip, the release or the assertion is missing
 let delay_us = (t_rst_low - t_cross)*1e6

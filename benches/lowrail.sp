@@ -2,29 +2,34 @@ lowrail: reset held between 1.2 V and the falling trip
 .include spice/bor_top.spice
 .include benches/fixture.spice
 .param en_at=1u en_off=1 vref_v=0.4 clk_at=2u
+.param t_peak={vdd/1k} t_end={t_peak + (vdd - 1.2)/1k}
 
-* 0 to 1.98 V and back to 1.2 V at 1 V/ms, enabled throughout
-vdd vdd 0 pwl(0 0 1.98m 1.98 2.76m 1.2)
+* 0 V to the corner supply and back to 1.2 V at 1 V/ms, enabled throughout
+vdd vdd 0 pwl(0 0 {t_peak} {vdd} {t_end} 1.2)
+.tran 20n {t_end}
 
 .control
 set num_threads=1
 save v(vdd) v(rst_n) v(xdut.cmp) v(xdut.ok) v(xdut.pg)
-tran 20n 2.76m
+run
+let level = vecmax(v(vdd))
+let t_peak = level*1m
+let t_end = t_peak + (level - 1.2)*1m
 
 * falling trip of this deck, on the way down
 let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)
 let t_trip = 0
-meas tran t_trip when cmp_mid=0 fall=1 td=1.98m
-let vtrip = 1.98 - (t_trip - 1.98m)*1k
+meas tran t_trip when cmp_mid=0 fall=1 td=$&t_peak
+let vtrip = level - (t_trip - t_peak)*1k
 
 * windows: up from 1.2 V to the trip, down from the trip less 2 mV to 1.2 V
 let up_from = 1.2m
 let up_to = vtrip*1m
-let down_from = 1.98m + (1.98 - (vtrip - 0.002))*1m
-let down_to = 2.76m
+let down_from = t_peak + (level - (vtrip - 0.002))*1m
+let down_to = t_end
 if t_trip = 0
-  let up_to = 1.98m
-  let down_from = 1.98m
+  let up_to = t_peak
+  let down_from = t_peak
 end
 
 * highest ratios to VDD in both windows
