@@ -48,6 +48,12 @@ if t_trip = 0 or released < 0.9 or t_rst_low = 0
 end
 let cmp_us = (t_cmp_low - t_cross)*1e6
 let ok_us = (t_ok_low - t_cross)*1e6
+if t_cmp_low = 0
+  let cmp_us = 1000
+end
+if t_ok_low = 0
+  let ok_us = 1000
+end
 echo "delay_us = $&delay_us"
 echo "cmp_fall_us = $&cmp_us"
 echo "ok_fall_us = $&ok_us"

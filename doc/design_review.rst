@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reviewers who had no part in it. Each
-finding below gives the failing case they worked through, its severity, the fix that went into the
-design, the row or run that covers it, and where it stands now. Figures come from schematic
-simulations of the whole macro (``signoff sim signoff/bor.toml BENCH --corner C``) unless a row
-says otherwise. The last rows record a second review of the plan and the changes that the design
+The plan of the macro was reviewed before design work. Each finding below gives the failing case
+worked through, its severity, the fix that went into the design, the row or run that covers it,
+and where it stands now. Figures come from schematic simulations of the whole macro, from the full
+run ``signoff run signoff/bor.toml`` of 2026-12-25 unless a row names a
+``signoff sim signoff/bor.toml BENCH --corner C`` run. The last rows record a second review of the plan and the changes that the design
 work made to it.
 
 .. list-table::
@@ -43,21 +43,27 @@ work made to it.
      - The drop bench prints when CMP and when OK fell. VBP and VBN were decoupled to their
        rails so the bias holds through the drop (see the last rows).
      - ``assert_delay`` at ss_cold
-     - Met: 1.37 µs (tt), 1.60 µs (ss_cold), 1.16 µs (ff_hot), carried by the comparator.
-       OK still falls 4 to 7 µs after the drop, against the plan's 1.5 µs. Open, listed.
+     - Met, carried by the comparator. Outside CI, ``signoff sim signoff/bor.toml drop
+       --corner ss_cold,ff_hot`` gave 1.52 µs at ss_cold and 1.24 µs at ff_hot (CMP fell at
+       1.51 and 1.25 µs); the full run gave 1.35 µs at tt. With VDD resting at 1.2 V, above
+       the VDD at which OK rises, OK fell 6.89 µs (tt) and 3.36 µs (ss_cold) after
+       trip − 50 mV, and not at all at ff_hot. The OK path's own 1.5 µs budget has no bench yet
+       (``clamp_ok_fall`` in the pending list).
    * - 4
      - dfrtp_1 leakage at ff_hot takes the worst-corner total to about 3 µA.
      - moderate (stretch row)
      - Budget lines for the sequencer, gates and trim. The stretch row is recorded as at risk.
      - ``idd_active_worst``
-     - ff_hot: 2.19 µA at 1.98 V, 1.95 µA at 1.71 V, under the 3 µA stretch line.
+     - ff_hot: 2.17 µA at 1.98 V, 1.95 µA at 1.71 V, under the 3 µA stretch line.
    * - 5
      - LVT loads at 125 °C run at 4 to 5 UT of VSG, the fold nearly vanishes, and the
        hysteresis falls to about 8 mV at VDD.
      - serious
      - Loads long and narrow, W/L near 1/8, and α set from runs at all three corners.
      - ``hysteresis`` at ff_hot
-     - See the corner table in the README.
+     - Met. Outside CI, ``signoff sim signoff/bor.toml trip --corner ss_cold,ff_hot`` gave
+       28.4 mV at ff_hot (falling 1.6026 V, rising 1.6311 V), and 24.3 to 30.8 mV over its
+       30 fixed-seed mismatch samples there.
    * - 6
      - low_rail reads about 1.0 whatever the design, because RST_N falls after CMP inside a
        window that ends at the trip.
@@ -78,7 +84,9 @@ work made to it.
      - serious
      - T5, T6 L = 5 µm, loads L = 14 µm, α from the corner runs.
      - ``hysteresis`` at ss_cold
-     - Met: 40.2 mV at ss_cold.
+     - Met. The same run outside CI gave 40.2 mV at ss_cold (falling 1.5964 V, rising
+       1.6366 V), and 26.1 to 48.9 mV over its 30 mismatch samples there, close to the
+       50 mV limit.
    * - 9
      - At ss_cold OK could rise at 1.25 V with CMP wrongly high up to 1.33 V, a release too
        short for low_rail to see.
@@ -93,7 +101,7 @@ work made to it.
      - An EN-driven series switch in the injector. The sense leg cannot conduct in power-down
        because its gate is the parked VBN.
      - ``idd_pd``, ``bias_start``
-     - Met: power-down 2.5 to 5.3 nA at tt.
+     - Met: power-down 3.0 nA (1.71 V) and 5.1 nA (1.98 V) at tt; bias start 4.6 to 7.1 µs.
    * - 11
      - Parking OUT low fights the output inverter in power-down.
      - serious
@@ -106,7 +114,7 @@ work made to it.
      - The deck measures its own trip, reaches the level from 1.8 V at 1 V/ms, settles and
        counts only once the ripple starts.
      - ``ripple``
-     - 0 toggles at tt and ss_cold.
+     - 0 toggles at all three corners.
    * - 13
      - Second review: OK rising at 1.31 V with CMP falsely high up to 1.39 V gives PG high
        over a range that neither the 1 V/ms ramp nor the lowhold levels see. A rail resting

@@ -33,10 +33,39 @@ at trim code 4, before trim. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.
 poly resistance and capacitance) and ff_hot (ff, 1.98 V, 125 °C, low resistance and capacitance).
 Rows at 1.71 and 1.98 V show the worse of the two supplies.
 
-RESULTS_TABLE
+| row | what | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `trip_fall` | falling trip, 1 V/ms, code 4 | 1.55 to 1.65 V | 1.596 V | 1.596 V | 1.603 V |
+| `trip_fall_mismatch` | falling trip, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.576 to 1.618 V | 1.575 to 1.619 V ¹ | 1.583 to 1.624 V ¹ |
+| `trip_rise` | rising trip, 1 V/ms, code 4 | at most 1.70 V | 1.637 V | 1.637 V | 1.631 V |
+| `hysteresis` | rising less falling trip | 20 to 50 mV | 41.4 mV | 40.2 mV | 28.4 mV |
+| `no_chatter` | CMP edges over a slow dip | 2 | 2 | 2 | 2 |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs | at most 2 µs | 1.35 µs | 1.52 µs | 1.24 µs |
+| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 6.1e-6 | 5.3e-6 | 1.9e-5 |
+| `wake_valid` | EN rising to CMP valid | at most 20 µs | 0.84 µs | 1.03 µs | 0.74 µs |
+| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 6.5e-7 | 3.5e-6 | 9.6e-7 |
+| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 6.0 µs | 7.1 µs | 4.8 µs |
+| `tail_start` | load-stage tail, least over most settled current | at least 0.9 | 1.00 | 1.00 | 1.00 |
+| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.50 µA | – | – |
+| `idd_pd` | VDD current, EN low | at most 100 nA | 5.1 nA | – | – |
+| `function_tt` | CLK rising edges from release to RST_N rising | 4 | 4 | – | – |
+| `function` | the same at every corner | 4 | 4 | 4 | 4 |
+| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.63 µA | 1.27 µA | 2.17 µA |
+| `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 |
+| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.7e-5 | 6.5e-6 | 1.7e-5 |
+| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.8e-3 | 1.2e-3 | 1.8e-3 |
+| `model_trip` | model's falling trip less the transistors' | ±10 mV | not built | not built | not built |
+| `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | not built | – | – |
+| `seq_setup`, `seq_hold`, `seq_route` | sequencer's stock flow | slack ≥ 0, 0 violations | not built | – | – |
+
+¹ The row is held at tt. These samples come from one run outside CI,
+`signoff sim signoff/bor.toml trip --corner ss_cold,ff_hot` (schematic, 30 fixed-seed samples a
+corner), which also gave hysteresis from 26.1 to 48.9 mV at ss_cold and 24.3 to 30.8 mV at ff_hot.
 
 The rows `model_trip` and `seq_*` wait for the Verilog-A model, the sequencer's bench and its
-flow, which are not built yet. They are listed in `signoff/pending` with every other open item.
+flow, which are not built yet. The OK path's own 1.5 µs budget has no bench yet, and the
+comparator core is not drawn, so every trip and response row is judged on the schematic. These
+are listed in `signoff/pending` with every other open item.
 
 ## Getting started
 

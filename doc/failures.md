@@ -65,6 +65,17 @@ corner every 1 ns along each 16 ns edge, and every simulation runs with `reltol=
 sequencer alone then gives RDY on the fourth edge with either tolerance. A clock buffer
 (`clkbuf_1`, inserted by Yosys) now conditions the slow external edge before the four flops.
 
+## OK path slower than its budget on the drop
+
+The drop bench showed OK falling 6.89 µs (tt) and 3.36 µs (ss_cold) after VDD passed 50 mV below
+the trip, with VDD resting at 1.2 V, above the VDD at which OK rises on a slow ramp (about 1.02 V
+at tt and 1.13 V at ss_cold), and not at all at ff_hot (`signoff sim signoff/bor.toml drop
+--corner ss_cold,ff_hot`, then `--corner tt`). Whether OK falls at 1.2 V thus depends on how the
+bias recovers after the drop, and the bench does not take VDD through OK's threshold, so it does
+not measure the OK path's own 1.5 µs budget. Reset is carried by
+the comparator (1.52 µs at ss_cold). No fix yet: a bench that takes VDD through OK's threshold at
+1 V/µs is still to be built, and the item stands in `signoff/pending`.
+
 ## Bench faults
 
 - tailstart printed zero for every run. `reset` drops the save list, so the tail current was
@@ -76,3 +87,9 @@ sequencer alone then gives RDY on the fourth edge with either tolerance. A clock
 - brownout counted clock edges from their nominal mid-points and read 3 instead of 4 at tt,
   because RST_N rose 0.8 ns before the fourth edge's mid-point. It now counts the clock's own
   rising crossings of 10 % of VDD between the comparator's release and RST_N rising.
+- trip, drop, lowrail, lowhold and ripple started from 1.8 V at every corner instead of the
+  corner's supply. The first full `signoff run signoff/bor.toml` failed on them for that reason.
+  Each deck now starts from `{vdd}`, takes its times from expressions of it and, for lowhold,
+  returns to it at the end and fails if reset is not released there.
+- drop printed a negative time for OK or CMP when that node never fell. It now prints 1000 µs for
+  a missing edge.
