@@ -45,7 +45,7 @@ work made to it.
      - ``assert_delay`` at ss_cold
      - Met, carried by the comparator. Outside CI, ``signoff sim signoff/bor.toml drop
        --corner ss_cold,ff_hot`` gave 1.52 µs at ss_cold and 1.24 µs at ff_hot (CMP fell at
-       1.51 and 1.25 µs); the full run gave 1.35 µs at tt. With VDD resting at 1.2 V, above
+       1.51 and 1.25 µs). The full run gave 1.35 µs at tt. With VDD resting at 1.2 V, above
        the VDD at which OK rises, OK fell 6.89 µs (tt) and 3.36 µs (ss_cold) after
        trip − 50 mV, and not at all at ff_hot. The OK path's own 1.5 µs budget has no bench yet
        (``clamp_ok_fall`` in the pending list).
