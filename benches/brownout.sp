@@ -17,6 +17,8 @@ let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)
 let rst_mid = v(rst_n) - 0.5*v(vdd)
 let t_cmp_rise = 0
 let t_rst_rise = 0
+let t_rst_first = 0
+meas tran t_rst_first when rst_mid=0 rise=1 td=5u
 meas tran t_cmp_rise when cmp_mid=0 rise=1 td=$&t_bottom
 meas tran t_rst_rise when rst_mid=0 rise=1 td=$&t_bottom
 
@@ -30,10 +32,19 @@ let release_edges = mean(rising*after_cmp*before_rst)*(points-1)
 if t_rst_rise <= t_cmp_rise
   let release_edges = 0
 end
+
+* the same count from EN rising to the first release
+let after_en = time[1,points-1] gt 5u
+let before_first = time[1,points-1] lt t_rst_first
+let enable_edges = mean(rising*after_en*before_first)*(points-1)
+if t_rst_first = 0
+  let enable_edges = 0
+end
 let t_cmp_rise_us = t_cmp_rise*1e6
 let t_rst_rise_us = t_rst_rise*1e6
 echo "t_cmp_rise_us = $&t_cmp_rise_us"
 echo "t_rst_rise_us = $&t_rst_rise_us"
 echo "release_edges = $&release_edges"
+echo "enable_edges = $&enable_edges"
 .endc
 .end

@@ -18,6 +18,9 @@ meas tran released find v(rst_n) at=200u
 let active_ua = active*1e6
 let pd_na = pd*1e9
 let released_frac = released/v(vdd)[0]
+if released_frac < 0.9
+  let active_ua = 1000
+end
 echo "active_ua = $&active_ua"
 echo "pd_na = $&pd_na"
 echo "released_frac = $&released_frac"

@@ -59,16 +59,36 @@ if t_trip = 0
   let pg_frac = 1
 end
 
-* VDD at which OK rises on the way up
+* OK for good: its last rise on the way up below the trip, and its first fall on the way down
 let ok_mid = v(xdut.ok) - 0.5*v(vdd)
 let t_ok_rise = 0
-meas tran t_ok_rise when ok_mid=0 rise=1 td=0.5m
+let t_ok_fall = 0
+meas tran t_ok_rise when ok_mid=0 rise=last td=0 to=$&up_to
+meas tran t_ok_fall when ok_mid=0 fall=1 td=$&t_peak
 let ok_rise_v = t_ok_rise*1k
+let ok_fall_v = level - (t_ok_fall - t_peak)*1k
+if t_ok_fall = 0
+  let ok_fall_v = 0
+end
+
+* highest VDD below the trip at which CMP is still falsely high on the way up
+let cmp_high = (v(xdut.cmp) - 0.5*v(vdd)) gt 0
+let up_window = (time gt 0.5m) * (time lt up_to)
+let cmp_false_v = vecmax(cmp_high*up_window*v(vdd))
+
+* margin of OK's rise over it
+let ok_margin_v = ok_rise_v - cmp_false_v
+if t_ok_rise = 0 or t_trip = 0
+  let ok_margin_v = -1
+end
 
 echo "vtrip_fall = $&vtrip"
 echo "rst_frac = $&rst_frac"
 echo "pg_frac = $&pg_frac"
 echo "cmp_frac = $&cmp_frac"
 echo "ok_rise_v = $&ok_rise_v"
+echo "ok_fall_v = $&ok_fall_v"
+echo "cmp_false_v = $&cmp_false_v"
+echo "ok_margin_v = $&ok_margin_v"
 .endc
 .end

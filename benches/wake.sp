@@ -11,7 +11,7 @@ vprobe iprobe 0 0.9
 
 .control
 set num_threads=1
-save v(vdd) v(rst_n) v(xdut.cmp) i(vprobe)
+save v(vdd) v(rst_n) v(xdut.cmp) v(xdut.pg) i(vprobe)
 tran 20n 70u
 
 * comparator valid: last rise of its output
@@ -19,7 +19,8 @@ let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)
 let t_valid = 0
 meas tran t_valid when cmp_mid=0 rise=last td=10u
 let valid_us = (t_valid - 10u)*1e6
-if t_valid = 0
+meas tran cmp_end find v(xdut.cmp) at=70u
+if t_valid = 0 or cmp_end < 0.9*v(vdd)[0]
   let valid_us = 1000
 end
 
@@ -29,6 +30,10 @@ let rst_frac = 1
 if t_valid > 10u
   meas tran rst_frac max rst_ratio from=10u to=$&t_valid
 end
+
+* highest PG/VDD from EN rising to the end, for a supply held below the trip
+let pg_ratio = v(xdut.pg)/v(vdd)
+meas tran pg_frac max pg_ratio from=10u to=70u
 
 * reference current within 10 % of its final value
 let probe = i(vprobe)
@@ -50,6 +55,7 @@ if abs(final) < 1n
 end
 
 echo "valid_us = $&valid_us"
+echo "pg_frac = $&pg_frac"
 echo "rst_frac = $&rst_frac"
 echo "bias_us = $&bias_us"
 echo "iref_na = $&iref_na"

@@ -103,7 +103,7 @@ T {NAND3 stack, L=0.35} 1340 565 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1700 520 0 0 {name=M_PGN3 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 490 0 1 {name=l52 lab=PG2}
 C {devices/lab_pin.sym} 1680 520 0 0 {name=l53 lab=EN}
-C {devices/lab_pin.sym} 1720 550 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 1720 550 0 1 {name=l54 lab=PG3}
 T {NAND3 stack, L=0.35} 1680 565 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 780 0 0 {name=M_PGP1 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l55 lab=PGB}
@@ -174,3 +174,93 @@ C {devices/capa.sym} 2040 0 0 0 {name=C_est_RST_N m=1 value=50f footprint=1206 d
 C {devices/lab_pin.sym} 2040 -30 0 0 {name=l94 lab=RST_N}
 C {devices/lab_pin.sym} 2040 30 0 0 {name=l95 lab=VSS}
 T {estimated wire load: buf_4 input and route} 2020 45 0 0 0.15 0.15 {}
+T {wake filter: PG waits until CMP and OK have held high for about 2 us} -20 1440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 1560 0 0 {name=M_PGN4 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l301 lab=PG3}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l302 lab=READY}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l303 lab=VSS}
+T {NAND4 stack, L=0.35} -20 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 340 1560 0 0 {name=M_PGP4 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 1530 0 1 {name=l304 lab=VDD}
+C {devices/lab_pin.sym} 320 1560 0 0 {name=l305 lab=READY}
+C {devices/lab_pin.sym} 360 1590 0 1 {name=l306 lab=PGB}
+T {L=0.35: low leakage at 125 C} 320 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 1560 0 0 {name=M_BOTHN1 W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1530 0 1 {name=l307 lab=BOTHB}
+C {devices/lab_pin.sym} 660 1560 0 0 {name=l308 lab=CMP}
+C {devices/lab_pin.sym} 700 1590 0 1 {name=l309 lab=BOTHN}
+T {NAND2 of CMP and OK} 660 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1020 1560 0 0 {name=M_BOTHN2 W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1530 0 1 {name=l310 lab=BOTHN}
+C {devices/lab_pin.sym} 1000 1560 0 0 {name=l311 lab=OK}
+C {devices/lab_pin.sym} 1040 1590 0 1 {name=l312 lab=VSS}
+T {NAND2 of CMP and OK} 1000 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1360 1560 0 0 {name=M_BOTHP1 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1530 0 1 {name=l313 lab=VDD}
+C {devices/lab_pin.sym} 1340 1560 0 0 {name=l314 lab=CMP}
+C {devices/lab_pin.sym} 1380 1590 0 1 {name=l315 lab=BOTHB}
+T {NAND2 of CMP and OK} 1340 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 1560 0 0 {name=M_BOTHP2 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1530 0 1 {name=l316 lab=VDD}
+C {devices/lab_pin.sym} 1680 1560 0 0 {name=l317 lab=OK}
+C {devices/lab_pin.sym} 1720 1590 0 1 {name=l318 lab=BOTHB}
+T {NAND2 of CMP and OK} 1680 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 1820 0 0 {name=M_BOTHIP W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l319 lab=VDD}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l320 lab=BOTHB}
+C {devices/lab_pin.sym} 20 1850 0 1 {name=l321 lab=BOTH}
+T {drives the filter resistor} -20 1865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 1820 0 0 {name=M_BOTHIN W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 1790 0 1 {name=l322 lab=BOTH}
+C {devices/lab_pin.sym} 320 1820 0 0 {name=l323 lab=BOTHB}
+C {devices/lab_pin.sym} 360 1850 0 1 {name=l324 lab=VSS}
+T {drives the filter resistor} 320 1865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 1820 0 0 {name=M_FILTDIS W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1790 0 1 {name=l325 lab=FILT}
+C {devices/lab_pin.sym} 660 1820 0 0 {name=l326 lab=BOTHB}
+C {devices/lab_pin.sym} 700 1850 0 1 {name=l327 lab=VSS}
+T {empties the filter at once, so PG falls undelayed} 660 1865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1020 1820 0 0 {name=M_FILTIP W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1790 0 1 {name=l328 lab=VDD}
+C {devices/lab_pin.sym} 1000 1820 0 0 {name=l329 lab=FILT}
+C {devices/lab_pin.sym} 1040 1850 0 1 {name=l330 lab=FILTB}
+T {filter detector} 1000 1865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1360 1820 0 0 {name=M_FILTIN W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1790 0 1 {name=l331 lab=FILTB}
+C {devices/lab_pin.sym} 1340 1820 0 0 {name=l332 lab=FILT}
+C {devices/lab_pin.sym} 1380 1850 0 1 {name=l333 lab=VSS}
+T {filter detector} 1340 1865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 2080 0 0 {name=M_RDP W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2050 0 1 {name=l334 lab=VDD}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l335 lab=FILTB}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=l336 lab=READY}
+T {READY buffer} -20 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 2080 0 0 {name=M_RDN W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 2050 0 1 {name=l337 lab=READY}
+C {devices/lab_pin.sym} 320 2080 0 0 {name=l338 lab=FILTB}
+C {devices/lab_pin.sym} 360 2110 0 1 {name=l339 lab=VSS}
+T {READY buffer} 320 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2080 0 0 {name=R_FILT1 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 2050 0 1 {name=l340 lab=BOTH}
+C {devices/lab_pin.sym} 680 2080 0 0 {name=l341 lab=VSS}
+C {devices/lab_pin.sym} 700 2110 0 1 {name=l342 lab=FILT1}
+T {0.35/180, 1 of 4: 2.9 MOhm with the 1 pF MIM} 660 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2080 0 0 {name=R_FILT2 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 2050 0 1 {name=l343 lab=FILT1}
+C {devices/lab_pin.sym} 1020 2080 0 0 {name=l344 lab=VSS}
+C {devices/lab_pin.sym} 1040 2110 0 1 {name=l345 lab=FILT2}
+T {0.35/180, 1 of 4: 2.9 MOhm with the 1 pF MIM} 1000 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 2080 0 0 {name=R_FILT3 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 2050 0 1 {name=l346 lab=FILT2}
+C {devices/lab_pin.sym} 1360 2080 0 0 {name=l347 lab=VSS}
+C {devices/lab_pin.sym} 1380 2110 0 1 {name=l348 lab=FILT3}
+T {0.35/180, 1 of 4: 2.9 MOhm with the 1 pF MIM} 1340 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1720 2080 0 0 {name=R_FILT4 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1720 2050 0 1 {name=l349 lab=FILT3}
+C {devices/lab_pin.sym} 1700 2080 0 0 {name=l350 lab=VSS}
+C {devices/lab_pin.sym} 1720 2110 0 1 {name=l351 lab=FILT}
+T {0.35/180, 1 of 4: 2.9 MOhm with the 1 pF MIM} 1680 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 2080 0 0 {name=C_FILT model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 2050 0 1 {name=l352 lab=FILT}
+C {devices/lab_pin.sym} 2060 2110 0 1 {name=l353 lab=VSS}
+T {22x22 MIM, 1 pF: tau 2.9 us, so a pulse under 1.5 us never reaches the detector} 2040 2125 0 0 0.15 0.15 {}

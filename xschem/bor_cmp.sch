@@ -38,22 +38,22 @@ C {devices/lab_pin.sym} 220 -120 0 1 {name=l10 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l11 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l12 sig_type=std_logic lab=CS}
 T {matches M11} 245 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 100 0 0 {name=M13 W=4 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 100 0 0 {name=M13 W=8 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {20 um2, L 5 as M5} 45 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 100 0 0 {name=M14 W=4 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {LVT, 40 um2: keeps the pair out of triode at fs, 125 C} 45 88 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 100 0 0 {name=M14 W=8 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l16 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l17 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {matches M13} 245 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 100 0 0 {name=M5 W=4 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 400 100 0 0 {name=M5 W=16 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l19 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l20 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {L 5 for output resistance at the fold} 445 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 100 0 0 {name=M6 W=4 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2x M13: twice the load-stage current for speed} 445 88 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 100 0 0 {name=M6 W=16 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l22 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l23 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -64,33 +64,33 @@ C {devices/lab_pin.sym} 520 -270 0 1 {name=l25 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l26 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l27 sig_type=std_logic lab=VDD}
 T {LVT: headroom down to 1.2 V} 545 -312 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 400 -150 0 0 {name=M7 W=1.8 L=14 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -150 0 0 {name=M7 W=7.5 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l28 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l29 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l30 sig_type=std_logic lab=C}
-T {25 um2 for speed, W/L 1/8 keeps 9 UT at ff_hot} 445 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 -150 0 0 {name=M8 W=1.91 L=14 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {regular VT in weak inversion: the off side stays off at 125 C} 445 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -150 0 0 {name=M8 W=8.35 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l31 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l32 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l33 sig_type=std_logic lab=C}
-T {alpha 1.06 sets the hysteresis} 645 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -150 0 0 {name=M9 W=1.91 L=14 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {alpha 1.113 sets the static hysteresis} 645 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -150 0 0 {name=M9 W=8.35 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l34 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l35 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l36 sig_type=std_logic lab=C}
 T {matches M8} 845 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -150 0 0 {name=M10 W=1.8 L=14 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -150 0 0 {name=M10 W=7.5 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l37 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l38 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1020 -180 0 1 {name=l39 sig_type=std_logic lab=C}
 T {matches M7} 1045 -162 0 0 0.18 0.18 {}
 T {second stage and output} 1180 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1200 -150 0 0 {name=M1 W=1 L=10 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 -150 0 0 {name=M1 W=1.5 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l40 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l41 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l42 sig_type=std_logic lab=C}
-T {W/L 1/10 as the loads: mirrors M7} 1245 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1400 -150 0 0 {name=M2 W=1 L=10 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {regular VT, a fifth of M7: tracks the loads} 1245 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1400 -150 0 0 {name=M2 W=1.5 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -120 0 1 {name=l43 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l44 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1420 -180 0 1 {name=l45 sig_type=std_logic lab=C}
