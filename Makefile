@@ -12,9 +12,9 @@ CORNER ?= tt
 export PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all views sim test clean
+.PHONY: all views layout picture sim test clean
 
-all: views
+all: views layout
 	signoff sim signoff/bor.toml brownout --corner tt
 
 views: $(NETLISTS) $(SEQ)
@@ -30,10 +30,23 @@ build/seq/bor_seq.v: rtl/bor_seq.sv scripts/seq_synth.tcl
 $(SEQ): build/seq/bor_seq.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl $< $@
 
-sim: views
+layout: build/layout/bor_cmp.gds build/layout/bor_cmp.png
+
+build/layout/bor_cmp.gds: layout/bor_cmp.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bor_cmp.tcl
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/layout/bor_cmp.png: build/layout/bor_cmp.gds layout/bor_cmp_png.py
+	klayout -zz -r layout/bor_cmp_png.py
+
+picture: build/layout/bor_cmp.png
+	cp $< doc/bor_cmp.png
+
+sim: views layout
 	signoff sim signoff/bor.toml $(BENCH) --corner $(CORNER)
 
-test: views
+test: views layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work. Each finding below gives the failing case
-worked through, its severity, the fix that went into the design, the row or run that covers it,
-and where it stands now. Figures come from schematic simulations of the whole macro, from the full
-run ``signoff run signoff/bor.toml`` of 2026-12-25 unless a row names a
-``signoff sim signoff/bor.toml BENCH --corner C`` run. The last rows record a second review of the plan and the changes that the design
-work made to it.
+The plan of the macro was reviewed before design work, and the first circuit was reviewed again
+once it worked. Each finding below gives the failing case worked through, its severity, the fix
+that went into the design, the row or run that covers it, and where it stands now. Rows 1 to 12
+are findings on the plan, 13 comes from a second review of the plan, 14 to 16 are changes that the
+design work made to it, 17 to 27 are findings on the first circuit, and 28 to 30 are changes made
+while those were closed. Figures come from the full run ``signoff run signoff/bor.toml`` of
+2026-12-25, with the comparator core extracted from its layout, unless a row names another run.
+Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +25,11 @@ work made to it.
        about 25 mV of trip σ at VDD, so one of 30 samples fails the ±50 mV window with 32 to
        74 % odds.
      - serious
-     - Pair 10/5 (50 µm²) a device, NMOS mirrors 4/5 (20 µm²). The loads were later cut to
-       25 µm² for speed (see the last rows).
+     - Pair 10/5 (50 µm²) a device. The mirrors are now nfet_01v8_lvt 4.8/3 and 9.6/3 and the loads
+       regular pfet_01v8 7.5/3 and 8.45/3 (see rows 24 and 28).
      - ``trip_fall_mismatch``
-     - Met at tt: 30 samples from 1.576 to 1.618 V, σ 9.8 mV at VDD.
+     - Met at tt: 30 samples from 1.561 to 1.631 V, σ 16.3 mV at VDD. The shorter mirrors of
+       row 28 raised σ from 12.2 mV.
    * - 2
      - 50 µm² divider units give 2.4 to 2.9 pF of string, 0.8 to 1.5 µs of tap lag at
        1 V/µs, and the drop misses 2 µs at ss_cold.
@@ -43,27 +46,27 @@ work made to it.
      - The drop bench prints when CMP and when OK fell. VBP and VBN were decoupled to their
        rails so the bias holds through the drop (see the last rows).
      - ``assert_delay`` at ss_cold
-     - Met, carried by the comparator. Outside CI, ``signoff sim signoff/bor.toml drop
-       --corner ss_cold,ff_hot`` gave 1.52 µs at ss_cold and 1.24 µs at ff_hot (CMP fell at
-       1.51 and 1.25 µs). The full run gave 1.35 µs at tt. With VDD resting at 1.2 V, above
-       the VDD at which OK rises, OK fell 6.89 µs (tt) and 3.36 µs (ss_cold) after
-       trip − 50 mV, and not at all at ff_hot. The OK path's own 1.5 µs budget has no bench yet
-       (``clamp_ok_fall`` in the pending list).
+     - Met, carried by the comparator: 1.42 µs at ss_cold from 1.98 V, 1.20 µs at tt and
+       1.00 µs at ff_hot. OK's thresholds were first quoted from a start-up pulse (about 1.02 V
+       at tt). The lowrail bench now gives OK rising for good at 1.316, 1.396 and 1.258 V and
+       falling at 1.277, 1.365 and 1.209 V (tt, ss_cold, ff_hot), so VDD resting at 1.2 V lies
+       below OK's falling threshold. OK then fell 5.9 µs (tt) and 6.1 µs (ss_cold) after
+       trip − 50 mV on the drop bench, and not at all at ff_hot. The OK path's own 1.5 µs budget
+       has no bench yet (``clamp_ok_fall`` in the pending list).
    * - 4
      - dfrtp_1 leakage at ff_hot takes the worst-corner total to about 3 µA.
      - moderate (stretch row)
      - Budget lines for the sequencer, gates and trim. The stretch row is recorded as at risk.
      - ``idd_active_worst``
-     - ff_hot: 2.17 µA at 1.98 V, 1.95 µA at 1.71 V, under the 3 µA stretch line.
+     - ff_hot: 2.61 µA at 1.98 V and 2.39 µA at 1.71 V, under the 3 µA stretch line.
    * - 5
      - LVT loads at 125 °C run at 4 to 5 UT of VSG, the fold nearly vanishes, and the
        hysteresis falls to about 8 mV at VDD.
      - serious
-     - Loads long and narrow, W/L near 1/8, and α set from runs at all three corners.
+     - Loads long and narrow, W/L near 1/8, and α set from runs at all three corners. That did
+       not hold statically (row 24). The loads are now regular-VT in weak inversion.
      - ``hysteresis`` at ff_hot
-     - Met. Outside CI, ``signoff sim signoff/bor.toml trip --corner ss_cold,ff_hot`` gave
-       28.4 mV at ff_hot (falling 1.6026 V, rising 1.6311 V), and 24.3 to 30.8 mV over its
-       30 fixed-seed mismatch samples there.
+     - Met: static hysteresis 41.8 mV at ff_hot and 39 to 42 mV at the hot crossings.
    * - 6
      - low_rail reads about 1.0 whatever the design, because RST_N falls after CMP inside a
        window that ends at the trip.
@@ -82,11 +85,10 @@ work made to it.
      - At ss_cold the VDS differences between T5 and T6 and across the load pairs pull both
        trips in by up to 17 %.
      - serious
-     - T5, T6 L = 5 µm, loads L = 14 µm, α from the corner runs.
+     - T5, T6 L = 5 µm, loads L = 14 µm, α from the corner runs. The loads are now 7.5/3 and
+       8.45/3 regular-VT, and the mirrors L = 3 µm (rows 24 and 28).
      - ``hysteresis`` at ss_cold
-     - Met. The same run outside CI gave 40.2 mV at ss_cold (falling 1.5964 V, rising
-       1.6366 V), and 26.1 to 48.9 mV over its 30 mismatch samples there, close to the
-       50 mV limit.
+     - Met: static hysteresis 23.4 mV at ss_cold and 23 to 25 mV at the cold crossings.
    * - 9
      - At ss_cold OK could rise at 1.25 V with CMP wrongly high up to 1.33 V, a release too
        short for low_rail to see.
@@ -101,7 +103,7 @@ work made to it.
      - An EN-driven series switch in the injector. The sense leg cannot conduct in power-down
        because its gate is the parked VBN.
      - ``idd_pd``, ``bias_start``
-     - Met: power-down 3.0 nA (1.71 V) and 5.1 nA (1.98 V) at tt; bias start 4.6 to 7.1 µs.
+     - Met: power-down 3.7 nA (1.71 V) and 5.9 nA (1.98 V) at tt; bias start 4.6 to 7.0 µs.
    * - 11
      - Parking OUT low fights the output inverter in power-down.
      - serious
@@ -128,10 +130,10 @@ work made to it.
      - Design work: with 50 µm² loads the comparator needed 1.5 to 2.0 µs after VDD passed
        1.55 V, against its 1.0 µs share.
      - serious
-     - Loads 25 µm² at the same W/L and a third tail unit (300 nA). This trades about 0.3 mV
-       of input σ for speed.
+     - Loads 25 µm² at the same W/L and a third tail unit (300 nA). The redesign of row 24
+       replaced these loads, and rows 28 and 30 restored the speed.
      - ``assert_delay``, ``trip_fall_mismatch``
-     - Both met at tt.
+     - Met: see row 20.
    * - 15
      - Design work: on a 1 V/µs drop the ground load on VBP lags VDD and every PMOS mirror
        starves, which took the drop to 2.23 µs at tt.
@@ -146,3 +148,125 @@ work made to it.
      - A weak pull-up on ARM that needs no bias, 16 pfet_01v8 0.42/10 in series, gated by VBN.
      - ``low_rail``, ``bias_start``
      - Met. It costs about 12 nA at tt and 25 nA at ff_hot.
+   * - 17
+     - PG pulses high on wake with the rail below the trip. With VDD held at 1.5 V, CMP and OK
+       pulse high together for about 0.3 µs after EN rises, and PG follows (highest PG/VDD 1.03
+       at tt). PG is the flops' asynchronous clear.
+     - serious
+     - A glitch filter on PG that needs no bias: CMP and OK must both hold high for about 2 µs
+       (2.9 MΩ res_high_po into a 1 pF MIM, emptied at once when either falls). A timer fed from
+       VBP failed first (row 29).
+     - own row ``wake_low_pg``
+     - Met: highest PG/VDD at 1.2 and 1.5 V at most 0.0018 at the three corners and 0.002 at the
+       twelve crossings.
+   * - 18
+     - lowrail's ``ok_rise_v`` was OK's first rise, a start-up pulse near 1.0 V, and the notes quoted
+       it as OK's threshold.
+     - serious
+     - lowrail prints the VDD at which OK rises for good (its last rise below the trip) and where it
+       falls on the way down. Row 3 and the failure note are corrected.
+     - lowrail figures
+     - OK rises for good at 1.26 to 1.40 V over the three corners and 1.17 to 1.45 V over the
+       crossings.
+   * - 19
+     - The comparator's validity and OK's threshold nearly touch: at sf and −40 °C CMP/VDD reached
+       1.0 just above 1.2 V with OK rising a few mV later.
+     - serious
+     - A margin of at least 50 mV between OK's rise for good and the highest VDD below the trip at
+       which CMP is still falsely high on the way up.
+     - own row ``ok_margin``
+     - Met: CMP is never falsely high above 0.5 V at the three corners, so the margin is OK's own
+       threshold (1.26 to 1.40 V). See ``doc/crossings.md`` for the crossings and the 30-sample
+       run.
+   * - 20
+     - assert_delay was taken from each corner's own supply only, and extraction adds the wiring
+       of A, B, C and D.
+     - serious
+     - The row runs from 1.71 and 1.98 V at every corner. The schematic kept 1.6 µs or less (1.55 µs
+       at ss_cold from 1.98 V) before the core was drawn.
+     - ``assert_delay`` (both supplies)
+     - Met on the extracted core: 1.42 µs at ss_cold from 1.98 V, 1.23 µs from 1.71 V. Extraction
+       first took it to 1.91 µs (row 28).
+   * - 21
+     - Hysteresis spread at the window's edge: the first circuit's 30 samples at ss_cold spanned
+       26.1 to 48.9 mV on the 1 V/ms ramp.
+     - moderate
+     - The static hysteresis is re-centred (rows 24 and 28), and the 30-sample runs of the static
+       hysteresis at the crossings with the widest and the narrowest hysteresis are recorded.
+     - recorded runs, ``hysteresis_mismatch`` in the pending list
+     - Not met for every sample: at tt the 30 samples span 15.9 to 46.4 mV (σ 7.4 mV), two below
+       20 mV, because the load pairs' own mismatch sets each trip. See ``doc/crossings.md``.
+   * - 22
+     - wake_valid passed an output that fell back, since it took CMP's last rise.
+     - minor
+     - CMP must still be high at the end of the window, or the figure fails.
+     - ``wake_valid``
+     - Met: 0.54 to 1.10 µs.
+   * - 23
+     - bor_bias gave no reason for its device sizes.
+     - minor (style)
+     - A short reason beside each device, the loop, the PTAT resistor, the start-up chain, the
+       injector and both MIM capacitors.
+     - reading
+     - Done. Every device of the schematic carries its reason.
+   * - 24
+     - The hysteresis was mostly comparator delay. A DC sweep of the comparator alone at 1.6 V gave
+       0 to 3.3 mV at the input over the corners (none at fs and 125 °C), against 5.0 to 12.5 mV.
+     - serious
+     - Trips are static (three passes, the last at 25 mV/ms). The loads are regular pfet_01v8 in
+       weak inversion, which switch at a current ratio of 1.09 at every corner, and the pair's
+       diodes and mirrors are nfet_01v8_lvt, which keeps the LVT pair out of triode at fs and
+       125 °C.
+     - ``trip_fall``, ``trip_rise``, ``hysteresis``
+     - Met: 23.4, 30.6 and 41.8 mV (ss_cold, tt, ff_hot), 23 to 42 mV at the crossings. Halving the
+       slow rate moves each trip by less than 1 mV (``doc/crossings.md``).
+   * - 25
+     - tail_start could not fail: EN was low for the first microsecond and the park switches
+       collapsed every initial condition into one state.
+     - serious
+     - EN high from t = 0, A, B, C, D, N1 and CS set to each rail (64 states), printed at 0 and
+       10 ns, the tail read early and settled, at the corner supply and at 1.2 V. The tail is the
+       comparator's supply current less a replica of its input tail, since device names do not
+       survive extraction.
+     - ``tail_start``
+     - Met: at least 0.9994. A scratch copy whose input tail takes its gate from C instead of VBP
+       stays at zero current from all 64 states and the deck prints 0 (block deck at tt, 1.8 V).
+   * - 26
+     - No row held the four-edge hold after enable.
+     - moderate
+     - CLK rising edges from EN rising to the first RST_N rise, counted in the brownout deck.
+     - own row ``enable_release``
+     - Met: 4 at every corner and crossing.
+   * - 27
+     - idd_active accepted a macro stuck in reset.
+     - minor
+     - idd prints 1000 µA when RST_N is not released.
+     - ``idd_active``
+     - Met: 1.80 µA at tt.
+   * - 28
+     - Design work: the first drawn core slowed the drop to 1.91 µs at ss_cold from 1.98 V
+       (1.55 µs on the schematic) and cut the hysteresis by 12 % (21.2 mV at ss_cold).
+     - serious
+     - α raised from 1.113 to 1.127. The mirrors went from L = 5 to 3 µm, which cuts the gate load on
+       N11 and N12. The layout dropped the full-height metal1 on sources and drains and spread
+       the A, B and C risers, which took A and B from 31 and 34 fF to 23 and 25 fF.
+     - ``assert_delay``, ``hysteresis``
+     - Met: 1.42 µs and 23.4 mV at ss_cold. The mirrors' smaller
+       area raised the trip's σ (row 1).
+   * - 29
+     - Design work: a wake timer charged from VBP (0.14 and 0.3 pF MIM) reached its threshold in
+       1 µs, because the start-up kick drives VBP to 0.33 V (0.54 V settled) and raises every
+       copy of the reference some forty-fold.
+     - serious
+     - Replaced by the bias-free glitch filter of row 17.
+     - ``wake_low_pg``
+     - Met.
+   * - 30
+     - Design work: the regular-VT loads swing A and B further, and the drop took 1.74 µs at tt
+       from 1.98 V on the schematic. The LVT second-stage pair drew 0.6 µA more on the loads'
+       larger VSG.
+     - serious
+     - M5 and M6 at twice the pair's current, M1 and M2 regular pfet_01v8 at a fifth of the loads'
+       W/L.
+     - ``assert_delay``, ``idd_active``
+     - Met: 1.20 µs at tt, 1.80 µA.

@@ -38,22 +38,22 @@ C {devices/lab_pin.sym} 220 -120 0 1 {name=l10 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l11 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l12 sig_type=std_logic lab=CS}
 T {matches M11} 245 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 100 0 0 {name=M13 W=8 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 100 0 0 {name=M13 W=4.8 L=3 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {LVT, 40 um2: keeps the pair out of triode at fs, 125 C} 45 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 100 0 0 {name=M14 W=8 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LVT keeps the pair out of triode at fs, 125 C; L 3 for speed} 45 88 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 100 0 0 {name=M14 W=4.8 L=3 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l16 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l17 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {matches M13} 245 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 400 100 0 0 {name=M5 W=16 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 400 100 0 0 {name=M5 W=9.6 L=3 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l19 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l20 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {2x M13: twice the load-stage current for speed} 445 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 100 0 0 {name=M6 W=16 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 100 0 0 {name=M6 W=9.6 L=3 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l22 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l23 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 420 -120 0 1 {name=l28 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l29 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l30 sig_type=std_logic lab=C}
 T {regular VT in weak inversion: the off side stays off at 125 C} 445 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 600 -150 0 0 {name=M8 W=8.35 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -150 0 0 {name=M8 W=8.45 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l31 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l32 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l33 sig_type=std_logic lab=C}
-T {alpha 1.113 sets the static hysteresis} 645 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 800 -150 0 0 {name=M9 W=8.35 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {alpha 1.127 sets the static hysteresis} 645 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -150 0 0 {name=M9 W=8.45 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l34 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l35 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l36 sig_type=std_logic lab=C}
@@ -131,20 +131,3 @@ C {devices/lab_pin.sym} 1420 -270 0 1 {name=l64 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l65 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1420 -330 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {L 1 cuts off-leakage at 125 C} 1445 -312 0 0 0.18 0.18 {}
-T {estimated wire loads} 380 230 0 0 0.3 0.3 {}
-C {devices/capa.sym} 400 300 0 0 {name=C_EST_A m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 270 0 1 {name=l67 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 400 330 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {estimated wire load} 420 290 0 0 0.18 0.18 {}
-C {devices/capa.sym} 600 300 0 0 {name=C_EST_B m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 270 0 1 {name=l69 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 600 330 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {estimated wire load} 620 290 0 0 0.18 0.18 {}
-C {devices/capa.sym} 800 300 0 0 {name=C_EST_C m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 270 0 1 {name=l71 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 800 330 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {estimated wire load} 820 290 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1000 300 0 0 {name=C_EST_D m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l73 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 1000 330 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1020 290 0 0 0.18 0.18 {}

@@ -3,9 +3,10 @@
 essel-trip is a brown-out reset macro for the 1.8 V core rail of a small SKY130 microcontroller,
 designed at transistor level on the sky130A PDK. It asserts the active-low reset RST_N when VDD
 falls through 1.60 V and releases it four 32 kHz clock cycles after VDD has risen back through the
-rising trip, 20 to 50 mV higher. It draws about 1.5 µA while it watches and a few nA in power-down.
+rising trip, 20 to 50 mV higher. It draws about 1.8 µA while it watches and a few nA in power-down.
 The comparator uses a self-biased load-stage tail, whose PMOS tail takes its gate from the
-comparator's own node B instead of a second bias.
+comparator's own node B instead of a second bias. The comparator core is drawn in Magic and every
+trip and response figure is taken with its extracted netlist.
 
 ## Block diagram
 
@@ -27,55 +28,65 @@ comparator's own node B instead of a second bias.
 
 ## Results
 
-Every figure below is from a schematic simulation of the whole macro with the kit's devices (no
-block is drawn yet), by `signoff run signoff/bor.toml`, run on 2026-12-25. Trip figures are taken
-at trim code 4, before trim. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high
-poly resistance and capacitance) and ff_hot (ff, 1.98 V, 125 °C, low resistance and capacitance).
-Rows at 1.71 and 1.98 V show the worse of the two supplies.
+Every figure below comes from `signoff run signoff/bor.toml`, run on 2026-12-25, with the
+comparator core bor_cmp extracted from its layout (wiring capacitance) and the divider, bias,
+clamp and sequencer simulated from their schematics with the kit's devices. Rows marked (own) are
+the project's own. Trip figures are static and taken at trim code 4, before trim. The corners are
+tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high poly resistance and capacitance) and ff_hot
+(ff, 1.98 V, 125 °C, low resistance and capacitance). Rows at 1.71 and 1.98 V show the worse of the
+two supplies.
 
 | row | what | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `trip_fall` | falling trip, 1 V/ms, code 4 | 1.55 to 1.65 V | 1.596 V | 1.596 V | 1.603 V |
-| `trip_fall_mismatch` | falling trip, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.576 to 1.618 V | 1.575 to 1.619 V ¹ | 1.583 to 1.624 V ¹ |
-| `trip_rise` | rising trip, 1 V/ms, code 4 | at most 1.70 V | 1.637 V | 1.637 V | 1.631 V |
-| `hysteresis` | rising less falling trip | 20 to 50 mV | 41.4 mV | 40.2 mV | 28.4 mV |
-| `no_chatter` | CMP edges over a slow dip | 2 | 2 | 2 | 2 |
-| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs | at most 2 µs | 1.35 µs | 1.52 µs | 1.24 µs |
-| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 6.1e-6 | 5.3e-6 | 1.9e-5 |
-| `wake_valid` | EN rising to CMP valid | at most 20 µs | 0.84 µs | 1.03 µs | 0.74 µs |
-| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 6.5e-7 | 3.5e-6 | 9.6e-7 |
-| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 6.0 µs | 7.1 µs | 4.8 µs |
-| `tail_start` | load-stage tail, least over most settled current | at least 0.9 | 1.00 | 1.00 | 1.00 |
-| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.50 µA | – | – |
-| `idd_pd` | VDD current, EN low | at most 100 nA | 5.1 nA | – | – |
+| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.601 V | 1.605 V | 1.596 V |
+| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.561 to 1.631 V | – | – |
+| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.632 V | 1.628 V | 1.638 V |
+| `hysteresis` | static rising less falling trip | 20 to 50 mV | 30.6 mV | 23.4 mV | 41.8 mV |
+| `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 1.20 µs | 1.42 µs | 1.00 µs |
+| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 5.9e-6 | 7.1e-6 | 1.0e-5 |
+| `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 0.96 µs | 1.10 µs | 0.75 µs |
+| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 6.4e-7 | 8.8e-5 | 9.2e-7 |
+| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 5.97 µs | 7.00 µs | 4.84 µs |
+| `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9997 | 0.9994 | 0.9998 |
+| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.80 µA | – | – |
+| `idd_pd` | VDD current, EN low | at most 100 nA | 5.9 nA | – | – |
 | `function_tt` | CLK rising edges from release to RST_N rising | 4 | 4 | – | – |
 | `function` | the same at every corner | 4 | 4 | 4 | 4 |
-| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.63 µA | 1.27 µA | 2.17 µA |
+| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.92 µA | 1.45 µA | 2.61 µA |
 | `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 |
-| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.7e-5 | 6.5e-6 | 1.7e-5 |
-| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.8e-3 | 1.2e-3 | 1.8e-3 |
+| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.2e-5 | 1.1e-5 | 1.3e-5 |
+| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.8e-3 | 1.2e-3 | 1.9e-3 |
+| `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 9.9e-4 | 8.4e-4 | 1.8e-3 |
+| `enable_release` (own) | CLK rising edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 |
+| `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.32 V | 1.40 V | 1.26 V |
+| `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.2 mV | 6.4 mV | 11.2 mV |
 | `model_trip` | model's falling trip less the transistors' | ±10 mV | not built | not built | not built |
 | `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | not built | – | – |
 | `seq_setup`, `seq_hold`, `seq_route` | sequencer's stock flow | slack ≥ 0, 0 violations | not built | – | – |
 
-¹ The row is held at tt. These samples come from one run outside CI,
-`signoff sim signoff/bor.toml trip --corner ss_cold,ff_hot` (schematic, 30 fixed-seed samples a
-corner), which also gave hysteresis from 26.1 to 48.9 mV at ss_cold and 24.3 to 30.8 mV at ff_hot.
+CMP never read falsely high above 0.5 V on the lowrail ramp at these corners, so `ok_margin` is
+OK's own rising threshold there. OK falls again at 1.277 V (tt), 1.365 V (ss_cold) and 1.209 V
+(ff_hot) on the way down. The 30 mismatch samples at tt have a standard deviation of 16.3 mV on the
+falling trip, and their static hysteresis spans 15.9 to 46.4 mV (see `signoff/pending`).
 
-The rows `model_trip` and `seq_*` wait for the Verilog-A model, the sequencer's bench and its
-flow, which are not built yet. The OK path's own 1.5 µs budget has no bench yet, and the
-comparator core is not drawn, so every trip and response row is judged on the schematic. These
-are listed in `signoff/pending` with every other open item.
+The row `core_hysteresis` comes from `signoff run signoff/bor_cmp.toml` of the same day, with the
+core extracted. Its figures are met, but the row stays in `signoff/pending` because its bench
+biases the core from bor_bias and loads it with bor_clamp, which are not drawn. The core passes
+DRC (KLayout and Magic), LVS and extraction, and LVS refuses the planted fault `nwell_strap`.
+The rows `model_trip` and `seq_*` wait for
+the Verilog-A model, the sequencer's bench and its flow. The runs at the crossings of the
+specification's ranges are recorded in `doc/crossings.md`.
 
 ## Getting started
 
-You need the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Yosys with
-`read_slang`, tclsh, make and `signoff`, the project's sign-off command. `.ci/run` installs the
-Debian packages it finds missing.
+You need the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, KLayout,
+Yosys with `read_slang`, tclsh, make and `signoff`, the project's sign-off command. `.ci/run`
+installs the Debian packages it finds missing.
 
 | command | what it does |
 |---|---|
-| `make` | netlists every xschem cell, synthesises the sequencer to sky130_fd_sc_hd cells and runs the brownout bench at tt |
+| `make` | netlists every xschem cell, synthesises the sequencer to sky130_fd_sc_hd cells, draws the comparator core and runs the brownout bench at tt |
 | `make test` | runs `signoff run` on every configuration in `signoff/` |
 
 `make sim BENCH=trip CORNER=ss_cold` runs one bench at one corner while you design.
@@ -99,14 +110,31 @@ and SIGNOFF ERROR exit non-zero.
 
 The divider scales VDD by k = 0.2475 at code 4, and the comparator compares the tap with VREF.
 When VDD falls through the falling trip, the comparator output CMP falls, PG falls and clears the
-sequencer's four flops at once, and RST_N falls. When VDD rises through the rising trip, CMP and PG
-rise and RDY, and with it RST_N, rises on the fourth rising CLK edge. Code n trips at about
-1.600 + (n − 4) × 0.015 V.
+sequencer's four flops at once, and RST_N falls. When VDD rises through the rising trip, CMP rises,
+and PG follows once CMP and OK have held high for about 2 µs. RDY, and with it RST_N, then rises on
+the fourth rising CLK edge. Code n trips at about 1.600 + (n − 4) × 0.015 V.
 
 Below about 1.3 V the comparator cannot be trusted, so the clamp's starvation detector holds OK
-low, and both PG and RST_N include OK and EN. With EN low every branch is off, the taps float up to
-VDD, and OK, PG, RDY and RST_N are low. EN rising restarts the bias. The bias also starts by itself
-on a slow supply ramp with EN high.
+low, and both PG and RST_N include OK and EN. OK rises for good at 1.26 to 1.40 V on a slow ramp up
+and falls again 30 to 50 mV lower. With EN low every branch is off, the taps float up to VDD, and
+OK, PG, RDY and RST_N are low. EN rising restarts the bias. The bias also starts by itself on a slow
+supply ramp with EN high.
+
+The start-up kick of the bias can make CMP and OK pulse high together for a fraction of a
+microsecond after EN rises, even with VDD below the trip. PG is the flops' asynchronous clear, so
+it passes through a glitch filter: a 2.9 MΩ poly resistor and a 1 pF MIM capacitor, emptied at once
+when CMP or OK falls. The filter delays only the release, never the assertion.
+
+## Comparator core layout
+
+![bor_cmp layout](doc/bor_cmp.png)
+
+`layout/bor_cmp.tcl` draws bor_cmp from the kit's device generators in Magic (70 × 35 µm). The
+input pair is split into four units a device on a common centroid with dummies, in its own n-well
+strapped to CS. The NMOS mirrors share one interdigitated row inside a p-tap ring, and the load
+stage sits in an n-well tied to C. `make layout` writes `build/layout/bor_cmp.gds` and the picture
+above, which `layout/bor_cmp_png.py` makes and `make picture` copies into `doc/`. Nothing drawn or
+extracted is committed.
 
 ## Repository
 
@@ -114,9 +142,10 @@ on a slow supply ramp with EN high.
 |---|---|
 | `xschem/` | leaf cells bor_div, bor_bias, bor_cmp, bor_clamp (schematics and symbols) |
 | `spice/bor_top.spice` | top level |
+| `layout/` | the comparator core's Magic script and its picture script |
 | `rtl/bor_seq.sv` | release sequencer |
 | `scripts/` | sequencer synthesis (Yosys) and its SPICE writer (Tcl) |
 | `benches/` | ngspice testbenches, one per figure group, and their shared fixture |
-| `signoff/` | configuration, the locked limits (an exact copy) and the pending list |
+| `signoff/` | configurations, the locked limits (exact copies) and the pending list |
 | `tests/faults/` | planted faults, each a patch that is applied to a copy |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, design failure notes, crossing runs and the layout picture |

@@ -5,6 +5,78 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
 Block runs were scratch decks around one cell with ideal sources standing in for its neighbours.
 They are not kept in the project.
 
+## Hysteresis that was comparator delay
+
+The first comparator showed 28 to 41 mV of hysteresis on the trip bench's 1 V/ms ramp, but most
+of it was the comparator's slow decision at small overdrive. A DC sweep of the comparator alone
+(block run in ngspice's default mode, bor_bias as its bias, VDD held at 1.6 V, INP swept up and
+then down through INN = 0.4 V) gave a static hysteresis at the input of 2.7 mV at tt, 2.5 mV at ss_cold, 0.7 mV at
+ff_hot, 3.3 mV at sf and 125 °C and none at all at fs and 125 °C, against the 5.0 to 12.5 mV that
+the window needs. Raising α did not cure it. With α at 1.11 the same sweep gave 2.1 mV at fs and
+125 °C and 8.5 mV at sf and 125 °C.
+
+The sweep that printed I5/I6 just before each switch showed the cause. The load stage switched at
+a current ratio of 1.08 to 1.09 at the cold corners and at tt, but at 1.014 at fs and 125 °C and
+1.03 at ff_hot, where α was 1.11. There the LVT loads have a threshold of 0.08 V, so they run in
+strong inversion with their VSD barely above saturation, and the "off" diode still carries much
+of its branch (A and B only 0.11 V apart, against 0.30 V at tt). At the same crossing the LVT pair
+sat in triode (CS 0.08 V above N11), because the regular NMOS diodes needed 0.50 V of VGS.
+
+The loads are now regular pfet_01v8 in weak inversion (M7 and M10 7.5/3, M8 and M9 first
+8.35/3, α = 1.113), which switch at a current ratio of 1.092 to 1.096 at every corner that was
+tried. The pair's diodes and the mirrors are nfet_01v8_lvt (first 8/5 and 16/5), which keeps the
+pair in saturation. The same DC sweep then gave 5.9 to 6.3 mV at −40 °C and 9.9 to 10.5 mV at 125 °C over
+eleven process and resistor corners, and 7.9 mV at tt. The spread left is the expected PTAT
+dependence of 2·n·UT·ln α. Loads with a lower W/L (4.5/5, 3/8) or a shorter L (6/2.4) lost
+hysteresis at the cold corners again.
+
+The regular loads swing A and B further, and the drop bench gave 1.74 µs at tt from 1.98 V. The
+mirrors M5 and M6 were doubled to twice the pair's current, which brought it to 1.28 µs. The LVT
+second-stage pair M1 and M2 drew 0.6 µA more on the regular loads' larger VSG, and is now
+regular pfet_01v8 at a fifth of the loads' W/L. The trip bench now takes both trips statically.
+On the schematic it gave 24.0 mV at ss_cold, 31.0 mV at tt and 41.3 mV at ff_hot
+(`signoff sim signoff/bor.toml trip --corner ss_cold,ff_hot`, then `--corner tt`).
+
+## Extraction slowed the comparator and shrank its hysteresis
+
+The first drawn core took the drop at ss_cold from 1.98 V from 1.55 µs on the schematic to
+1.91 µs, and the hysteresis from 24.0 to 21.2 mV at ss_cold and 41.3 to 37.7 mV at ff_hot
+(`signoff sim signoff/bor.toml drop --corner ss_cold`, `trip --corner ss_cold,ff_hot`, core
+extracted). Scratch copies of the extracted netlist showed where the time went: without its
+wiring capacitance the drop took 1.45 µs, without that of A and B alone 1.64 µs, and with the
+mirrors at L = 3 µm instead of 5 µm 1.54 µs, because the gates of M13 and M5 load N11 with about
+1 pF that only the pair's current drives. Doubling the second stage made it slower (1.96 µs),
+since its gates load A and B.
+
+The mirrors are now 4.8/3 and 9.6/3, α is 1.127 (M8 and M9 8.45/3), and the layout no longer
+draws full-height metal1 on every source and drain and spreads the A, B and C risers, which took
+A and B from 31 and 34 fF to 23 and 25 fF. The full run then gave 1.42 µs at ss_cold from 1.98 V
+and 23.4, 30.6 and 41.8 mV of hysteresis at ss_cold, tt and ff_hot. The cost is matching: the
+falling trip's σ over the 30 samples at tt rose from 12.2 mV (schematic, L = 5 µm) to 16.3 mV.
+Note that signoff runs ngspice with `ngbehavior=hsa`, and the scratch copies above were run that
+way too. In ngspice's default mode the same deck gave 2.16 µs instead of 1.91 µs, so the DC
+sweeps of the first note, which ran in the default mode, show the mechanism but not exact
+figures. The figures that settle each row come from signoff's own runs.
+
+
+## PG pulse on wake, and a timer that the start-up kick defeated
+
+With VDD held at 1.5 V, below the trip, EN rising made CMP and OK both pulse high for about
+0.3 µs, 1.5 µs after EN, and PG followed (wake bench at VDD = 1.5 V, tt: highest PG/VDD 1.03).
+PG is the sequencer's asynchronous clear, so a clock edge inside the pulse could advance the
+first flop or break its recovery time. The first fix gated PG with a timer, a MIM capacitor
+charged by a PMOS copy of VBP. It did not work: the start-up injector drives VBP to 0.33 V for
+about a microsecond (0.54 V settled), which raised the timer's current some forty-fold and charged
+it in 1 µs, with 0.14 pF and also with 0.3 pF. Every copy of the reference carries that kick.
+
+PG now passes through a glitch filter that needs no bias. A NAND of CMP and OK drives a 2.9 MΩ
+res_high_po resistor into a 1 pF MIM capacitor, an NMOS empties the capacitor at once when CMP or
+OK falls, and the capacitor's level, through two inverters, is the fourth input of the PG gate.
+CMP and OK must therefore both stay high for about 2 µs before PG can rise, while PG still falls
+with CMP. The wake bench at 1.2 and 1.5 V then gave a highest PG/VDD of at most 0.002 at tt, ss_cold
+and ff_hot (row `wake_low_pg`).
+
+
 ## Comparator too slow for the supply drop
 
 The comparator with 50 µm² loads (pfet_01v8_lvt 2.5/20, α 1.08) and a two-unit tail needed 1.8 µs
@@ -68,11 +140,15 @@ sequencer alone then gives RDY on the fourth edge with either tolerance. A clock
 ## OK path slower than its budget on the drop
 
 The drop bench showed OK falling 6.89 µs (tt) and 3.36 µs (ss_cold) after VDD passed 50 mV below
-the trip, with VDD resting at 1.2 V, above the VDD at which OK rises on a slow ramp (about 1.02 V
-at tt and 1.13 V at ss_cold), and not at all at ff_hot (`signoff sim signoff/bor.toml drop
---corner ss_cold,ff_hot`, then `--corner tt`). Whether OK falls at 1.2 V thus depends on how the
-bias recovers after the drop, and the bench does not take VDD through OK's threshold, so it does
-not measure the OK path's own 1.5 µs budget. Reset is carried by
+the trip, with VDD resting at 1.2 V, and not at all at ff_hot (`signoff sim signoff/bor.toml drop
+--corner ss_cold,ff_hot`, then `--corner tt`). This note first gave OK's threshold as about
+1.02 V at tt and 1.13 V at ss_cold. Those figures were a start-up pulse of OK on the way up, not
+its threshold. The lowrail bench now prints where OK rises for good on the 1 V/ms ramp up and
+where it falls on the way down: 1.316 and 1.277 V at tt, 1.396 and 1.365 V at ss_cold, 1.258 and
+1.209 V at ff_hot (`signoff sim signoff/bor.toml lowrail --corner ss_cold,ff_hot`, then
+`--corner tt`). VDD resting at 1.2 V is thus below OK's falling threshold at every corner, and OK
+falls slowly there because the bias starves. The bench does not take VDD through OK's threshold
+at 1 V/µs, so it does not measure the OK path's own 1.5 µs budget. Reset is carried by
 the comparator (1.52 µs at ss_cold). No fix yet: a bench that takes VDD through OK's threshold at
 1 V/µs is still to be built, and the item stands in `signoff/pending`.
 
@@ -93,3 +169,13 @@ the comparator (1.52 µs at ss_cold). No fix yet: a bench that takes VDD through
   returns to it at the end and fails if reset is not released there.
 - drop printed a negative time for OK or CMP when that node never fell. It now prints 1000 µs for
   a missing edge.
+- tailstart could not fail. It held EN low for its first microsecond, and the park switches
+  pulled A, B and D to VDD within nanoseconds, so every initial condition collapsed into one
+  parked state. The deck now holds EN high from the start, sets A, B, C, D, N1 and CS, prints
+  them at 0 and at 10 ns, reads the tail early (3 to 5 µs) and settled (15 to 20 µs), and runs at
+  the corner supply and at 1.2 V. It reads the tail as the comparator's supply current less
+  three copies of a bias unit, because device names do not survive extraction.
+- trip first printed its rough passes under the figure names, and every value printed under a
+  name is judged. The passes now measure into `fall_v` and `rise_v`.
+- lowrail's `ok_rise_v` was OK's first rise, a start-up pulse. It is now the last rise below the
+  trip.
