@@ -5,7 +5,7 @@ The plan of the macro was reviewed before design work, and the first circuit was
 once it worked. Each finding below gives the failing case worked through, its severity, the fix
 that went into the design, the row or run that covers it, and where it stands now. Rows 1 to 12
 are findings on the plan, 13 comes from a second review of the plan, 14 to 16 are changes that the
-design work made to it, 17 to 27 are findings on the first circuit, and 28 to 30 are changes made
+design work made to it, 17 to 27 are findings on the first circuit, and 28 to 31 are changes made
 while those were closed. Figures come from the full run ``signoff run signoff/bor.toml`` of
 2026-12-25, with the comparator core extracted from its layout, unless a row names another run.
 Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
@@ -153,9 +153,10 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        pulse high together for about 0.3 µs after EN rises, and PG follows (highest PG/VDD 1.03
        at tt). PG is the flops' asynchronous clear.
      - serious
-     - A glitch filter on PG that needs no bias: CMP and OK must both hold high for about 2 µs
-       (2.9 MΩ res_high_po into a 1 pF MIM, emptied at once when either falls). A timer fed from
-       VBP failed first (row 29).
+     - A glitch filter on PG that needs no bias: CMP and OK must both hold high for about 4 µs
+       (2.9 MΩ res_high_po into a 2 pF MIM, emptied at once when either falls). A timer fed from
+       VBP failed first (row 29), and a 0.73 MΩ, 1 pF filter let a 0.63 µs pulse through at fs,
+       −40 °C and 1.2 V.
      - own row ``wake_low_pg``
      - Met: highest PG/VDD at 1.2 and 1.5 V at most 0.0018 at the three corners and 0.002 at the
        twelve crossings.
@@ -194,8 +195,9 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - The static hysteresis is re-centred (rows 24 and 28), and the 30-sample runs of the static
        hysteresis at the crossings with the widest and the narrowest hysteresis are recorded.
      - recorded runs, ``hysteresis_mismatch`` in the pending list
-     - Not met for every sample: at tt the 30 samples span 15.9 to 46.4 mV (σ 7.4 mV), two below
-       20 mV, because the load pairs' own mismatch sets each trip. See ``doc/crossings.md``.
+     - Not met for every sample, because the load pairs' own mismatch sets each trip: 15.9 to
+       46.4 mV at tt, 8.5 to 40.3 mV at ff, −40 °C (narrowest) and 27.3 to 60.0 mV at fs,
+       125 °C (widest), σ 7.4 to 8.1 mV. See ``doc/crossings.md``.
    * - 22
      - wake_valid passed an output that fell back, since it took CMP's last rise.
      - minor
@@ -270,3 +272,11 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        W/L.
      - ``assert_delay``, ``idd_active``
      - Met: 1.20 µs at tt, 1.80 µA.
+   * - 31
+     - Design work: at ss, −40 °C and 1.98 V the brownout deck counted three edges. PG rose while
+       CLK was high, and the first dfrtp_1, with D tied high, showed a one at Q as soon as its
+       reset was released.
+     - serious
+     - The first stage takes PG as its D, so the count no longer depends on the clock's phase.
+     - ``function``, own row ``enable_release``
+     - Met: 4 at every corner and crossing.

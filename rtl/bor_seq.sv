@@ -8,12 +8,14 @@ module bor_seq (
 
   logic [3:0] stages;
 
-  // Shift ones in, clear at once while power is not good
+  // Shift PG in, clear at once while power is not good. The first stage takes PG rather than a
+  // constant one, because the kit's dfrtp passes a held one straight to Q when its reset is
+  // released while CLK is high, which would release after three edges.
   always_ff @(posedge CLK or negedge PG) begin
     if (!PG)
       stages <= 4'b0000;
     else
-      stages <= {stages[2:0], 1'b1};
+      stages <= {stages[2:0], PG};
   end
 
   assign RDY = stages[3];

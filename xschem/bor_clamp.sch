@@ -174,7 +174,7 @@ C {devices/capa.sym} 2040 0 0 0 {name=C_est_RST_N m=1 value=50f footprint=1206 d
 C {devices/lab_pin.sym} 2040 -30 0 0 {name=l94 lab=RST_N}
 C {devices/lab_pin.sym} 2040 30 0 0 {name=l95 lab=VSS}
 T {estimated wire load: buf_4 input and route} 2020 45 0 0 0.15 0.15 {}
-T {wake filter: PG waits until CMP and OK have held high for about 2 us} -20 1440 0 0 0.3 0.3 {}
+T {wake filter: PG waits until CMP and OK have held high for about 4 us} -20 1440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 0 1560 0 0 {name=M_PGN4 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l301 lab=PG3}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l302 lab=READY}
@@ -220,11 +220,11 @@ C {devices/lab_pin.sym} 700 1790 0 1 {name=l325 lab=FILT}
 C {devices/lab_pin.sym} 660 1820 0 0 {name=l326 lab=BOTHB}
 C {devices/lab_pin.sym} 700 1850 0 1 {name=l327 lab=VSS}
 T {empties the filter at once, so PG falls undelayed} 660 1865 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1020 1820 0 0 {name=M_FILTIP W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1020 1820 0 0 {name=M_FILTIP W=1 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1790 0 1 {name=l328 lab=VDD}
 C {devices/lab_pin.sym} 1000 1820 0 0 {name=l329 lab=FILT}
 C {devices/lab_pin.sym} 1040 1850 0 1 {name=l330 lab=FILTB}
-T {filter detector} 1000 1865 0 0 0.15 0.15 {}
+T {W 1 keeps the threshold near mid-supply} 1000 1865 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1360 1820 0 0 {name=M_FILTIN W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1790 0 1 {name=l331 lab=FILTB}
 C {devices/lab_pin.sym} 1340 1820 0 0 {name=l332 lab=FILT}
@@ -244,23 +244,83 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 700 2080 0 0 {name=R_FILT1 L=180 model=res
 C {devices/lab_pin.sym} 700 2050 0 1 {name=l340 lab=BOTH}
 C {devices/lab_pin.sym} 680 2080 0 0 {name=l341 lab=VSS}
 C {devices/lab_pin.sym} 700 2110 0 1 {name=l342 lab=FILT1}
-T {0.35/180, 1 of 4: 2.9 MOhm with the 1 pF MIM} 660 2125 0 0 0.15 0.15 {}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 660 2125 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2080 0 0 {name=R_FILT2 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 2050 0 1 {name=l343 lab=FILT1}
 C {devices/lab_pin.sym} 1020 2080 0 0 {name=l344 lab=VSS}
 C {devices/lab_pin.sym} 1040 2110 0 1 {name=l345 lab=FILT2}
-T {0.35/180, 1 of 4: 2.9 MOhm with the 1 pF MIM} 1000 2125 0 0 0.15 0.15 {}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1000 2125 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1380 2080 0 0 {name=R_FILT3 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 2050 0 1 {name=l346 lab=FILT2}
 C {devices/lab_pin.sym} 1360 2080 0 0 {name=l347 lab=VSS}
 C {devices/lab_pin.sym} 1380 2110 0 1 {name=l348 lab=FILT3}
-T {0.35/180, 1 of 4: 2.9 MOhm with the 1 pF MIM} 1340 2125 0 0 0.15 0.15 {}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1340 2125 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1720 2080 0 0 {name=R_FILT4 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1720 2050 0 1 {name=l349 lab=FILT3}
 C {devices/lab_pin.sym} 1700 2080 0 0 {name=l350 lab=VSS}
-C {devices/lab_pin.sym} 1720 2110 0 1 {name=l351 lab=FILT}
-T {0.35/180, 1 of 4: 2.9 MOhm with the 1 pF MIM} 1680 2125 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 2080 0 0 {name=C_FILT model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2110 0 1 {name=l351 lab=FILT4}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1680 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 2080 0 0 {name=C_FILT model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2060 2050 0 1 {name=l352 lab=FILT}
 C {devices/lab_pin.sym} 2060 2110 0 1 {name=l353 lab=VSS}
-T {22x22 MIM, 1 pF: tau 2.9 us, so a pulse under 1.5 us never reaches the detector} 2040 2125 0 0 0.15 0.15 {}
+T {32x32 MIM, 2 pF: tau 5.8 us, so a pulse under 2 us never reaches the detector} 2040 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2340 0 0 {name=R_FILT5 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 2310 0 1 {name=l401 lab=FILT4}
+C {devices/lab_pin.sym} 680 2340 0 0 {name=l402 lab=VSS}
+C {devices/lab_pin.sym} 700 2370 0 1 {name=l403 lab=FILT5}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 660 2385 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2340 0 0 {name=R_FILT6 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 2310 0 1 {name=l404 lab=FILT5}
+C {devices/lab_pin.sym} 1020 2340 0 0 {name=l405 lab=VSS}
+C {devices/lab_pin.sym} 1040 2370 0 1 {name=l406 lab=FILT6}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1000 2385 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 2340 0 0 {name=R_FILT7 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 2310 0 1 {name=l407 lab=FILT6}
+C {devices/lab_pin.sym} 1360 2340 0 0 {name=l408 lab=VSS}
+C {devices/lab_pin.sym} 1380 2370 0 1 {name=l409 lab=FILT7}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1340 2385 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1720 2340 0 0 {name=R_FILT8 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1720 2310 0 1 {name=l410 lab=FILT7}
+C {devices/lab_pin.sym} 1700 2340 0 0 {name=l411 lab=VSS}
+C {devices/lab_pin.sym} 1720 2370 0 1 {name=l412 lab=FILT8}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1680 2385 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2600 0 0 {name=R_FILT9 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 2570 0 1 {name=l501 lab=FILT8}
+C {devices/lab_pin.sym} 680 2600 0 0 {name=l502 lab=VSS}
+C {devices/lab_pin.sym} 700 2630 0 1 {name=l503 lab=FILT9}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 660 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2600 0 0 {name=R_FILT10 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 2570 0 1 {name=l504 lab=FILT9}
+C {devices/lab_pin.sym} 1020 2600 0 0 {name=l505 lab=VSS}
+C {devices/lab_pin.sym} 1040 2630 0 1 {name=l506 lab=FILT10}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1000 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 2600 0 0 {name=R_FILT11 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 2570 0 1 {name=l507 lab=FILT10}
+C {devices/lab_pin.sym} 1360 2600 0 0 {name=l508 lab=VSS}
+C {devices/lab_pin.sym} 1380 2630 0 1 {name=l509 lab=FILT11}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1340 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1720 2600 0 0 {name=R_FILT12 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1720 2570 0 1 {name=l510 lab=FILT11}
+C {devices/lab_pin.sym} 1700 2600 0 0 {name=l511 lab=VSS}
+C {devices/lab_pin.sym} 1720 2630 0 1 {name=l512 lab=FILT12}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1680 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 2860 0 0 {name=R_FILT13 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 2830 0 1 {name=l513 lab=FILT12}
+C {devices/lab_pin.sym} 680 2860 0 0 {name=l514 lab=VSS}
+C {devices/lab_pin.sym} 700 2890 0 1 {name=l515 lab=FILT13}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 660 2905 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2860 0 0 {name=R_FILT14 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 2830 0 1 {name=l516 lab=FILT13}
+C {devices/lab_pin.sym} 1020 2860 0 0 {name=l517 lab=VSS}
+C {devices/lab_pin.sym} 1040 2890 0 1 {name=l518 lab=FILT14}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1000 2905 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 2860 0 0 {name=R_FILT15 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 2830 0 1 {name=l519 lab=FILT14}
+C {devices/lab_pin.sym} 1360 2860 0 0 {name=l520 lab=VSS}
+C {devices/lab_pin.sym} 1380 2890 0 1 {name=l521 lab=FILT15}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1340 2905 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1720 2860 0 0 {name=R_FILT16 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1720 2830 0 1 {name=l522 lab=FILT15}
+C {devices/lab_pin.sym} 1700 2860 0 0 {name=l523 lab=VSS}
+C {devices/lab_pin.sym} 1720 2890 0 1 {name=l524 lab=FILT}
+T {0.35/180, 1 of 16: 2.9 MOhm in all} 1680 2905 0 0 0.15 0.15 {}

@@ -30,40 +30,41 @@ trip and response figure is taken with its extracted netlist.
 
 Every figure below comes from `signoff run signoff/bor.toml`, run on 2026-12-25, with the
 comparator core bor_cmp extracted from its layout (wiring capacitance) and the divider, bias,
-clamp and sequencer simulated from their schematics with the kit's devices. Rows marked (own) are
+clamp and sequencer simulated from their schematics with the kit's devices ("core extracted" in the
+last column). Rows marked (own) are
 the project's own. Trip figures are static and taken at trim code 4, before trim. The corners are
 tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high poly resistance and capacitance) and ff_hot
 (ff, 1.98 V, 125 °C, low resistance and capacitance). Rows at 1.71 and 1.98 V show the worse of the
 two supplies.
 
-| row | what | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.601 V | 1.605 V | 1.596 V |
-| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.561 to 1.631 V | – | – |
-| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.632 V | 1.628 V | 1.638 V |
-| `hysteresis` | static rising less falling trip | 20 to 50 mV | 30.6 mV | 23.4 mV | 41.8 mV |
-| `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 |
-| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 1.20 µs | 1.42 µs | 1.00 µs |
-| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 5.9e-6 | 7.1e-6 | 1.0e-5 |
-| `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 0.96 µs | 1.10 µs | 0.75 µs |
-| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 6.4e-7 | 8.8e-5 | 9.2e-7 |
-| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 5.97 µs | 7.00 µs | 4.84 µs |
-| `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9997 | 0.9994 | 0.9998 |
-| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.80 µA | – | – |
-| `idd_pd` | VDD current, EN low | at most 100 nA | 5.9 nA | – | – |
-| `function_tt` | CLK rising edges from release to RST_N rising | 4 | 4 | – | – |
-| `function` | the same at every corner | 4 | 4 | 4 | 4 |
-| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.92 µA | 1.45 µA | 2.61 µA |
-| `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 |
-| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.2e-5 | 1.1e-5 | 1.3e-5 |
-| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.8e-3 | 1.2e-3 | 1.9e-3 |
-| `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 9.9e-4 | 8.4e-4 | 1.8e-3 |
-| `enable_release` (own) | CLK rising edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 |
-| `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.32 V | 1.40 V | 1.26 V |
-| `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.2 mV | 6.4 mV | 11.2 mV |
-| `model_trip` | model's falling trip less the transistors' | ±10 mV | not built | not built | not built |
-| `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | not built | – | – |
-| `seq_setup`, `seq_hold`, `seq_route` | sequencer's stock flow | slack ≥ 0, 0 violations | not built | – | – |
+| row | what | limit | tt | ss_cold | ff_hot | netlist |
+|---|---|---|---|---|---|---|
+| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.601 V | 1.605 V | 1.596 V | core extracted |
+| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.561 to 1.631 V | – | – | core extracted |
+| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.632 V | 1.628 V | 1.638 V | core extracted |
+| `hysteresis` | static rising less falling trip | 20 to 50 mV | 30.6 mV | 23.4 mV | 41.8 mV | core extracted |
+| `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | core extracted |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 1.20 µs | 1.42 µs | 1.00 µs | core extracted |
+| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 5.9e-6 | 7.1e-6 | 1.0e-5 | core extracted |
+| `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 0.96 µs | 1.10 µs | 0.75 µs | core extracted |
+| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 6.4e-7 | 8.8e-5 | 9.2e-7 | core extracted |
+| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 5.97 µs | 7.00 µs | 4.84 µs | core extracted |
+| `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9997 | 0.9994 | 0.9998 | core extracted |
+| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.80 µA | – | – | core extracted |
+| `idd_pd` | VDD current, EN low | at most 100 nA | 5.9 nA | – | – | core extracted |
+| `function_tt` | CLK rising edges from release to RST_N rising | 4 | 4 | – | – | core extracted |
+| `function` | the same at every corner | 4 | 4 | 4 | 4 | core extracted |
+| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.92 µA | 1.45 µA | 2.61 µA | core extracted |
+| `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 | core extracted |
+| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.2e-5 | 1.1e-5 | 1.3e-5 | core extracted |
+| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.8e-3 | 1.2e-3 | 1.9e-3 | core extracted |
+| `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 9.9e-4 | 8.4e-4 | 1.8e-3 | core extracted |
+| `enable_release` (own) | CLK rising edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 | core extracted |
+| `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.32 V | 1.40 V | 1.26 V | core extracted |
+| `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.2 mV | 6.4 mV | 11.2 mV | core extracted |
+| `model_trip` | model's falling trip less the transistors' | ±10 mV | not built | not built | not built | not built |
+| `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | not built | – | – | not built |
+| `seq_setup`, `seq_hold`, `seq_route` | sequencer's stock flow | slack ≥ 0, 0 violations | not built | – | – | not built |
 
 CMP never read falsely high above 0.5 V on the lowrail ramp at these corners, so `ok_margin` is
 OK's own rising threshold there. OK falls again at 1.277 V (tt), 1.365 V (ss_cold) and 1.209 V
@@ -111,8 +112,9 @@ and SIGNOFF ERROR exit non-zero.
 The divider scales VDD by k = 0.2475 at code 4, and the comparator compares the tap with VREF.
 When VDD falls through the falling trip, the comparator output CMP falls, PG falls and clears the
 sequencer's four flops at once, and RST_N falls. When VDD rises through the rising trip, CMP rises,
-and PG follows once CMP and OK have held high for about 2 µs. RDY, and with it RST_N, then rises on
-the fourth rising CLK edge. Code n trips at about 1.600 + (n − 4) × 0.015 V.
+and PG follows once CMP and OK have held high for about 4 µs. RDY, and with it RST_N, then rises on
+the fourth rising CLK edge after PG. The first flop takes PG as its D, so the count does not
+depend on the clock's phase when PG rises. Code n trips at about 1.600 + (n − 4) × 0.015 V.
 
 Below about 1.3 V the comparator cannot be trusted, so the clamp's starvation detector holds OK
 low, and both PG and RST_N include OK and EN. OK rises for good at 1.26 to 1.40 V on a slow ramp up
@@ -122,7 +124,7 @@ supply ramp with EN high.
 
 The start-up kick of the bias can make CMP and OK pulse high together for a fraction of a
 microsecond after EN rises, even with VDD below the trip. PG is the flops' asynchronous clear, so
-it passes through a glitch filter: a 2.9 MΩ poly resistor and a 1 pF MIM capacitor, emptied at once
+it passes through a glitch filter: a 2.9 MΩ poly resistor and a 2 pF MIM capacitor, emptied at once
 when CMP or OK falls. The filter delays only the release, never the assertion.
 
 ## Comparator core layout

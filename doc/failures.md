@@ -37,6 +37,16 @@ regular pfet_01v8 at a fifth of the loads' W/L. The trip bench now takes both tr
 On the schematic it gave 24.0 mV at ss_cold, 31.0 mV at tt and 41.3 mV at ff_hot
 (`signoff sim signoff/bor.toml trip --corner ss_cold,ff_hot`, then `--corner tt`).
 
+## Release after three edges when PG rises with CLK high
+
+At ss, −40 °C and 1.98 V the brownout deck counted three clock edges from CMP's release to RST_N
+rising (`signoff sim` of the crossing configuration, brownout bench). PG had risen 0.76 µs after
+CMP, 12 µs after a rising CLK edge and with CLK still high, and the first dfrtp_1, whose D was tied
+high, showed a one at Q as soon as its reset was released. Its master latch had followed D while
+the reset was held, and the reset only cleared what Q showed. The first stage now takes PG as its
+D, so its master holds a zero whenever PG was low at the last rising edge. RDY then rises on the
+fourth rising edge after PG whatever the clock phase.
+
 ## Extraction slowed the comparator and shrank its hysteresis
 
 The first drawn core took the drop at ss_cold from 1.98 V from 1.55 µs on the schematic to
@@ -69,12 +79,17 @@ charged by a PMOS copy of VBP. It did not work: the start-up injector drives VBP
 about a microsecond (0.54 V settled), which raised the timer's current some forty-fold and charged
 it in 1 µs, with 0.14 pF and also with 0.3 pF. Every copy of the reference carries that kick.
 
-PG now passes through a glitch filter that needs no bias. A NAND of CMP and OK drives a 2.9 MΩ
+PG now passes through a glitch filter that needs no bias. A NAND of CMP and OK drives a
 res_high_po resistor into a 1 pF MIM capacitor, an NMOS empties the capacitor at once when CMP or
 OK falls, and the capacitor's level, through two inverters, is the fourth input of the PG gate.
-CMP and OK must therefore both stay high for about 2 µs before PG can rise, while PG still falls
-with CMP. The wake bench at 1.2 and 1.5 V then gave a highest PG/VDD of at most 0.002 at tt, ss_cold
-and ff_hot (row `wake_low_pg`).
+CMP and OK must therefore both stay high for some microseconds before PG can rise, while PG still
+falls with CMP. With four 0.35/180 segments (0.73 MΩ) and 1 pF the filter held at the three
+corners, but the crossing runs found PG high at fs, −40 °C with VDD held at 1.2 V: OK's threshold
+is about 1.21 V there, CMP read high for 0.63 µs on wake, and the detector passed it after
+0.54 µs. The first repair doubled the segments on a misreading of the bias cell's comment, which
+gives 724 kΩ for its four segments together, not each. It reached only 1.45 MΩ, and PG then rose
+0.76 µs after CMP. The filter is now sixteen segments (2.9 MΩ) into a 2 pF MIM capacitor, a time
+constant near 5.8 µs, and the detector's PMOS is 1/0.35 to hold its threshold near mid-supply.
 
 
 ## Comparator too slow for the supply drop
