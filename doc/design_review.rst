@@ -66,7 +66,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Loads long and narrow, W/L near 1/8, and α set from runs at all three corners. That did
        not hold statically (row 24). The loads are now regular-VT in weak inversion.
      - ``hysteresis`` at ff_hot
-     - Met: static hysteresis 41.8 mV at ff_hot and 39 to 42 mV at the hot crossings.
+     - Met: static hysteresis 41.8 mV at ff_hot and 39 to 43 mV at the hot crossings.
    * - 6
      - low_rail reads about 1.0 whatever the design, because RST_N falls after CMP inside a
        window that ends at the trip.
@@ -103,7 +103,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - An EN-driven series switch in the injector. The sense leg cannot conduct in power-down
        because its gate is the parked VBN.
      - ``idd_pd``, ``bias_start``
-     - Met: power-down 3.7 nA (1.71 V) and 5.9 nA (1.98 V) at tt; bias start 4.6 to 7.0 µs.
+     - Met: power-down 3.4 nA (1.71 V) and 5.5 nA (1.98 V) at tt; bias start 4.6 to 7.0 µs.
    * - 11
      - Parking OUT low fights the output inverter in power-down.
      - serious
@@ -158,8 +158,8 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        VBP failed first (row 29), and a 0.73 MΩ, 1 pF filter let a 0.63 µs pulse through at fs,
        −40 °C and 1.2 V.
      - own row ``wake_low_pg``
-     - Met: highest PG/VDD at 1.2 and 1.5 V at most 0.0018 at the three corners and 0.002 at the
-       twelve crossings.
+     - Met: highest PG/VDD at 1.2 and 1.5 V at most 0.0011 at the three corners and 0.0015 at
+       the twelve crossings.
    * - 18
      - lowrail's ``ok_rise_v`` was OK's first rise, a start-up pulse near 1.0 V, and the notes quoted
        it as OK's threshold.
@@ -220,7 +220,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        diodes and mirrors are nfet_01v8_lvt, which keeps the LVT pair out of triode at fs and
        125 °C.
      - ``trip_fall``, ``trip_rise``, ``hysteresis``
-     - Met: 23.4, 30.6 and 41.8 mV (ss_cold, tt, ff_hot), 23 to 42 mV at the crossings. Halving the
+     - Met: 23.4, 30.6 and 41.8 mV (ss_cold, tt, ff_hot), 23 to 43 mV at the crossings. Halving the
        slow rate moves each trip by less than 1 mV (``doc/crossings.md``).
    * - 25
      - tail_start could not fail: EN was low for the first microsecond and the park switches

@@ -90,7 +90,8 @@ is about 1.21 V there, CMP read high for 0.63 µs on wake, and the detector pass
 gives 724 kΩ for its four segments together, not each. It reached only 1.45 MΩ, and PG then rose
 0.76 µs after CMP. The filter is now sixteen segments (2.9 MΩ) into a 2 pF MIM capacitor, a time
 constant near 5.8 µs, and the detector's PMOS is 1/0.35 to hold its threshold near mid-supply.
-
+The wake bench at 1.2 and 1.5 V then gave a highest PG/VDD of at most 0.0011 at tt, ss_cold and
+ff_hot (row `wake_low_pg`) and 0.0015 at the crossings.
 
 ## Comparator too slow for the supply drop
 
@@ -164,7 +165,7 @@ where it falls on the way down: 1.316 and 1.277 V at tt, 1.396 and 1.365 V at ss
 `--corner tt`). VDD resting at 1.2 V is thus below OK's falling threshold at every corner, and OK
 falls slowly there because the bias starves. The bench does not take VDD through OK's threshold
 at 1 V/µs, so it does not measure the OK path's own 1.5 µs budget. Reset is carried by
-the comparator (1.52 µs at ss_cold). No fix yet: a bench that takes VDD through OK's threshold at
+the comparator (1.42 µs at ss_cold from 1.98 V, core extracted). No fix yet: a bench that takes VDD through OK's threshold at
 1 V/µs is still to be built, and the item stands in `signoff/pending`.
 
 ## Bench faults

@@ -1,0 +1,128 @@
+# Runs at the crossings
+
+The benches of `signoff/bor.toml` were run once, outside CI, at the crossings of the
+specification's ranges that the three sign-off corners leave out. The runs used a scratch
+configuration kept outside the project: the cells and benches of `signoff/bor.toml`, with the
+comparator core extracted from its layout, and the corners below in place of the locked ones. From
+the project root, each bench was run as
+
+    signoff sim CROSS.toml BENCH --corner ss_hot_lo,ss_cold_hi,ff_cold_lo,ff_hot_lo,sf_cold_lo,fs_cold_lo,sf_hot_lo,sf_hot_hi,fs_hot_lo,fs_hot_hi,ss_cold_lowrc,ff_hot_highrc --samples 0
+
+and the wake bench once more with `--at vdd=1.2,1.5`. Every figure is from the extracted core with
+the other blocks as schematics.
+
+| crossing | process | supply | temperature | poly resistance and capacitance |
+|---|---|---|---|---|
+| ss_hot_lo | ss | 1.71 V | 125 °C | typical |
+| ss_cold_hi | ss | 1.98 V | −40 °C | typical |
+| ff_cold_lo | ff | 1.71 V | −40 °C | typical |
+| ff_hot_lo | ff | 1.71 V | 125 °C | typical |
+| sf_cold_lo | sf | 1.71 V | −40 °C | typical |
+| fs_cold_lo | fs | 1.71 V | −40 °C | typical |
+| sf_hot_lo | sf | 1.71 V | 125 °C | typical |
+| sf_hot_hi | sf | 1.98 V | 125 °C | typical |
+| fs_hot_lo | fs | 1.71 V | 125 °C | typical |
+| fs_hot_hi | fs | 1.98 V | 125 °C | typical |
+| ss_cold_lowrc | ss | 1.71 V | −40 °C | low |
+| ff_hot_highrc | ff | 1.98 V | 125 °C | high |
+
+## Results
+
+Trips, assertion and tail start-up:
+
+| crossing | falling trip (V) | rising trip (V) | hysteresis (mV) | assertion delay (µs) | tail_start |
+|---|---|---|---|---|---|
+| ss_hot_lo | 1.5968 | 1.6372 | 40.4 | 1.00 | 0.9998 |
+| ss_cold_hi | 1.6044 | 1.6282 | 23.8 | 1.26 | 0.9997 |
+| ff_cold_lo | 1.6047 | 1.6281 | 23.4 | 1.21 | 0.9996 |
+| ff_hot_lo | 1.5968 | 1.6373 | 40.5 | 1.04 | 0.9997 |
+| sf_cold_lo | 1.6044 | 1.6283 | 23.9 | 1.08 | 0.9997 |
+| fs_cold_lo | 1.6046 | 1.6281 | 23.5 | 1.29 | 0.9996 |
+| sf_hot_lo | 1.5971 | 1.6369 | 39.8 | 0.97 | 0.9998 |
+| sf_hot_hi | 1.5971 | 1.6369 | 39.8 | 1.06 | 0.9998 |
+| fs_hot_lo | 1.5953 | 1.6386 | 43.3 | 1.12 | 0.9998 |
+| fs_hot_hi | 1.5953 | 1.6386 | 43.3 | 1.24 | 0.9998 |
+| ss_cold_lowrc | 1.6041 | 1.6284 | 24.3 | 1.00 | 0.9998 |
+| ff_hot_highrc | 1.5974 | 1.6369 | 39.5 | 1.28 | 0.9996 |
+
+Low rail, wake and release (ratios are of VDD, edges are CLK rising edges):
+
+| crossing | low_rail | low_rail_pg | OK rises, falls (V) | ok_margin (V) | low_hold | wake valid (µs) | bias start (µs) | wake_low_pg | release, enable edges |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_lo | 1.1e-05 | 1.4e-03 | 1.394, 1.341 | 1.394 | 2.3e-05 | 1.10 | 6.09 | 9.0e-04 | 4, 4 |
+| ss_cold_hi | 6.1e-06 | 1.5e-03 | 1.417, 1.385 | 1.417 | 6.1e-06 | 0.74 | 5.37 | 1.0e-03 | 4, 4 |
+| ff_cold_lo | 3.3e-06 | 1.5e-03 | 1.240, 1.212 | 1.240 | 6.8e-06 | 0.77 | 5.79 | 5.0e-04 | 4, 4 |
+| ff_hot_lo | 8.4e-06 | 1.3e-03 | 1.211, below 1.2 | 1.211 | 2.0e-05 | 0.81 | 6.19 | 1.1e-03 | 4, 4 |
+| sf_cold_lo | 6.0e-06 | 1.5e-03 | 1.454, 1.424 | 1.454 | 5.3e-06 | 0.91 | 5.65 | 1.4e-03 | 4, 4 |
+| fs_cold_lo | 1.3e-06 | 1.4e-03 | 1.206, below 1.2 | 0.110 | 8.9e-06 | 0.88 | 5.65 | 4.8e-04 | 4, 4 |
+| sf_hot_lo | 1.6e-05 | 1.6e-03 | 1.415, 1.365 | 1.415 | 1.6e-05 | 0.97 | 6.09 | 1.5e-03 | 4, 4 |
+| sf_hot_hi | 1.6e-05 | 1.7e-03 | 1.415, 1.365 | 1.415 | 1.6e-05 | 0.68 | 5.78 | 1.5e-03 | 4, 4 |
+| fs_hot_lo | 1.4e-06 | 1.3e-03 | 1.195, below 1.2 | 1.195 | 1.9e-05 | 0.93 | 6.13 | 7.4e-04 | 4, 4 |
+| fs_hot_hi | 1.3e-06 | 1.2e-03 | 1.195, below 1.2 | 1.195 | 1.9e-05 | 0.67 | 5.81 | 7.4e-04 | 4, 4 |
+| ss_cold_lowrc | 5.4e-06 | 1.7e-03 | 1.445, 1.412 | 1.445 | 6.8e-06 | 0.93 | 4.30 | 1.0e-03 | 4, 4 |
+| ff_hot_highrc | 8.2e-07 | 1.4e-03 | 1.175, below 1.2 | 1.175 | 1.7e-05 | 0.63 | 7.31 | 7.4e-04 | 4, 4 |
+
+The trip, drop and tailstart runs were made before the last two changes (the longer wake filter
+and the sequencer's first stage taking PG). Neither touches CMP, its load or the assertion path,
+so those figures stand. The other benches were run again after both changes.
+
+Every row of `signoff/bor.toml` held at every crossing. Two cases failed on the way there and
+were mended. The wake filter first passed a 0.63 µs pulse of CMP and OK at fs, −40 °C with VDD
+held at 1.2 V (highest PG/VDD 1.02), and the sequencer first released after three edges at
+ss, −40 °C and 1.98 V, when PG rose with CLK high. Both are described in `doc/failures.md`. The
+locked corners cannot hold these crossings, so these recorded runs are what covers them.
+
+OK rises for good at 1.454 V at sf, −40 °C, 4 mV above the 1.45 V that the plan aimed at. The
+`ok_margin` and `low_hold` rows hold there, because CMP is valid well below it. At the fast and
+hot crossings OK rises below 1.21 V and does not fall again above the deck's 1.2 V floor.
+
+## Static trips
+
+The trip bench takes each trip in three passes, the last at 25 mV/ms through a window of 15 mV.
+Halving that rate moved each trip by 0.3 mV at each corner, against the 1 mV that defines a
+static trip (`signoff sim signoff/bor.toml trip --corner tt,ss_cold,ff_hot --samples 0`, once
+with `--at slow=25` and once with `--at slow=12.5`, core extracted).
+
+| corner | falling trip at 25 and 12.5 mV/ms (V) | rising trip at 25 and 12.5 mV/ms (V) |
+|---|---|---|
+| tt | 1.6011, 1.6014 | 1.6317, 1.6314 |
+| ss_cold | 1.6047, 1.6050 | 1.6281, 1.6278 |
+| ff_hot | 1.5960, 1.5963 | 1.6378, 1.6375 |
+
+The core's own bench was checked the same way at 20 and 10 V/s on its input
+(`signoff sim signoff/bor_cmp.toml core --corner tt,ss_cold,ff_hot --at slow=20`, then
+`slow=10`). Each trip moved by 0.13 to 0.17 mV, against the 0.25 mV of its row.
+
+## Mismatch runs
+
+The static hysteresis is widest at fs and 125 °C and narrowest at the cold crossings. Thirty
+fixed-seed samples at each of the two extremes (`signoff sim CROSS.toml trip --corner
+fs_hot_lo,ff_cold_lo --samples 30`) gave:
+
+| crossing | falling trip (V) | hysteresis (mV) |
+|---|---|---|
+| fs_hot_lo | 1.554 to 1.627, σ 17.0 mV | 27.3 to 60.0, σ 8.1 |
+| ff_cold_lo | 1.564 to 1.635, σ 16.6 mV | 8.5 to 40.3, σ 7.9 |
+
+The falling trip stays inside its window, but the hysteresis leaves 20 to 50 mV in both runs. The
+load pairs' own mismatch sets each trip, and larger loads would cost assertion speed. The item
+stands in `signoff/pending` as `hysteresis_mismatch`.
+
+The OK margin was run the same way at tt (`signoff sim signoff/bor.toml lowrail --corner tt
+--samples 30`). In no sample did CMP read falsely high above 0.5 V on the way up, so the margin
+is OK's own threshold, which rose for good at 1.251 to 1.359 V (σ 25 mV) and fell again at
+1.214 to 1.319 V. The highest PG/VDD between 1.2 V and the trip was 0.002 and the highest
+RST_N/VDD 2.0e-5.
+
+## Tail start-up check
+
+The tailstart deck was run once on a scratch copy of the comparator whose input tail takes its
+gate from C instead of VBP, a tail that cannot start. The comparator current stayed at zero from
+all 64 starting states at tt and 1.8 V, and the deck printed `itail_ratio = 0`.
+
+## Schematic runs before the core was drawn
+
+The same benches were run at the same crossings on the schematic before the core was drawn, with
+the earlier mirrors (L = 5 µm) and α = 1.113. Every row held then, with the hysteresis at 24.1 to
+41.2 mV and the assertion delay at most 1.39 µs. The 1.6 µs that the plan kept for extraction was
+met with a worst of 1.55 µs at ss_cold from 1.98 V.
