@@ -75,9 +75,8 @@ The row `core_hysteresis` comes from `signoff run signoff/bor_cmp.toml` of the s
 core extracted. Its figures are met, but the row stays in `signoff/pending` because its bench
 biases the core from bor_bias and loads it with bor_clamp, which are not drawn. The core passes
 DRC (KLayout and Magic), LVS and extraction, and LVS refuses the planted fault `nwell_strap`.
-The rows `model_trip` and `seq_*` wait for
-the Verilog-A model, the sequencer's bench and its flow. The runs at the crossings of the
-specification's ranges are recorded in `doc/crossings.md`.
+The rows `model_trip` and `seq_*` wait for the Verilog-A model, the sequencer's bench and its
+flow. The runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`.
 
 ## Getting started
 
