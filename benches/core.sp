@@ -27,41 +27,32 @@ rinp inp_s inp 10k
 set num_threads=1
 
 * pass 1: 2 mV/us from 0.38 to 0.42 V and back
-save v(inp) v(out) v(vdd)
-run
-let out_mid = v(out) - 0.5*v(vdd)
-let rise_v = 0
-let fall_v = 0
-meas tran rise_v find v(inp) when out_mid=0 cross=1 td=35u
-meas tran fall_v find v(inp) when out_mid=0 cross=2 td=35u
-set found = 1
-if rise_v = 0 or fall_v = 0
-  set found = 0
-end
-
 * passes 2 and 3: 0.2 mV/us, then the slow rate, each through a window that starts ahead of
 * the static trip and ends just past the last pass's trip, which a ramp always delays
-foreach pass 2 3
-  let ahead = 0.012
-  let beyond = 0.001
-  if $pass = 3
-    let ahead = 0.004
-    let beyond = 0.0004
+set found = 1
+foreach pass 1 2 3
+  if $pass > 1
+    let ahead = 0.012
+    let beyond = 0.001
+    if $pass = 3
+      let ahead = 0.004
+      let beyond = 0.0004
+    end
+    let r_lo = rise_v - ahead
+    let r_hi = rise_v + beyond
+    let f_hi = fall_v + ahead
+    let f_lo = fall_v - beyond
+    set r_lo = "$&r_lo"
+    set r_hi = "$&r_hi"
+    set f_hi = "$&f_hi"
+    set f_lo = "$&f_lo"
+    alterparam r_lo=$r_lo
+    alterparam r_hi=$r_hi
+    alterparam f_hi=$f_hi
+    alterparam f_lo=$f_lo
+    alterparam pass=$pass
+    reset
   end
-  let r_lo = rise_v - ahead
-  let r_hi = rise_v + beyond
-  let f_hi = fall_v + ahead
-  let f_lo = fall_v - beyond
-  set r_lo = "$&r_lo"
-  set r_hi = "$&r_hi"
-  set f_hi = "$&f_hi"
-  set f_lo = "$&f_lo"
-  alterparam r_lo=$r_lo
-  alterparam r_hi=$r_hi
-  alterparam f_hi=$f_hi
-  alterparam f_lo=$f_lo
-  alterparam pass=$pass
-  reset
   save v(inp) v(out) v(vdd)
   run
   let out_mid = v(out) - 0.5*v(vdd)

@@ -17,51 +17,44 @@ vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t1} {f_hi} {t2} {f_lo} {t3} {f_lo - 0.02} {t4} 
 set num_threads=1
 
 * pass 1: rough trips at 2 V/ms from 1.70 down to 1.50 V and from 1.50 up to 1.75 V
-save v(vdd) v(xdut.cmp)
-run
-let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)
-let fall_v = 0
-let rise_v = 0
-meas tran fall_v find v(vdd) when cmp_mid=0 fall=1 td=40u
-meas tran rise_v find v(vdd) when cmp_mid=0 rise=1 td=40u
-set found = 1
-if fall_v = 0 or rise_v = 0
-  set found = 0
-end
-let vdd_start = v(vdd)[0]
-set vdd_start = "$&vdd_start"
-
 * passes 2 and 3: 0.2 V/ms, then the slow rate, each through a window that starts past the
 * static trip and ends just beyond the last pass's trip, which a ramp always delays
-foreach pass 2 3
-  let ahead = 0.04
-  let beyond = 0.005
-  if $pass = 3
-    let ahead = 0.012
-    let beyond = 0.003
+set found = 1
+foreach pass 1 2 3
+  if $pass > 1
+    let ahead = 0.04
+    let beyond = 0.005
+    if $pass = 3
+      let ahead = 0.012
+      let beyond = 0.003
+    end
+    let f_hi = fall_v + ahead
+    let f_lo = fall_v - beyond
+    let r_lo = rise_v - ahead
+    let r_hi = rise_v + beyond
+    if f_hi > $vdd_start
+      let f_hi = $vdd_start
+    end
+    if r_lo < f_lo - 0.019
+      let r_lo = f_lo - 0.019
+    end
+    set f_hi = "$&f_hi"
+    set f_lo = "$&f_lo"
+    set r_lo = "$&r_lo"
+    set r_hi = "$&r_hi"
+    alterparam f_hi=$f_hi
+    alterparam f_lo=$f_lo
+    alterparam r_lo=$r_lo
+    alterparam r_hi=$r_hi
+    alterparam pass=$pass
+    reset
   end
-  let f_hi = fall_v + ahead
-  let f_lo = fall_v - beyond
-  let r_lo = rise_v - ahead
-  let r_hi = rise_v + beyond
-  if f_hi > $vdd_start
-    let f_hi = $vdd_start
-  end
-  if r_lo < f_lo - 0.019
-    let r_lo = f_lo - 0.019
-  end
-  set f_hi = "$&f_hi"
-  set f_lo = "$&f_lo"
-  set r_lo = "$&r_lo"
-  set r_hi = "$&r_hi"
-  alterparam f_hi=$f_hi
-  alterparam f_lo=$f_lo
-  alterparam r_lo=$r_lo
-  alterparam r_hi=$r_hi
-  alterparam pass=$pass
-  reset
   save v(vdd) v(xdut.cmp)
   run
+  if $pass = 1
+    let vdd_start = v(vdd)[0]
+    set vdd_start = "$&vdd_start"
+  end
   let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)
   let fall_v = 0
   let rise_v = 0
