@@ -5,6 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bor_div bor_bias bor_cmp bor_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/bor_seq.spice
+DRAWN := bor_cmp
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= brownout
 CORNER ?= tt
@@ -30,11 +31,12 @@ build/seq/bor_seq.v: rtl/bor_seq.sv scripts/seq_synth.tcl
 $(SEQ): build/seq/bor_seq.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl $< $@
 
-layout: build/layout/bor_cmp.gds build/layout/bor_cmp.png
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/bor_cmp.png
 
-build/layout/bor_cmp.gds: layout/bor_cmp.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bor_cmp.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 build/layout/bor_cmp.png: build/layout/bor_cmp.gds layout/bor_cmp_png.py
