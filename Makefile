@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bor_div bor_bias bor_cmp bor_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/bor_seq.spice
-DRAWN := bor_cmp
+DRAWN := bor_cmp bor_bias bor_clamp
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= brownout
 CORNER ?= tt

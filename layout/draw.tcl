@@ -14,6 +14,7 @@ proc square {x y half} {
 
 proc via1 {x y} {square $x $y 0.13; sky130::via1_draw}
 proc via2 {x y} {square $x $y 0.14; sky130::via2_draw}
+proc via3 {x y} {square $x $y 0.16; sky130::via3_draw}
 proc mcon {x y} {square $x $y 0.085; sky130::mcon_draw}
 
 proc track {y x0 x1} {rect metal2 [expr {min($x0, $x1) - 0.2}] [expr {$y - 0.2}] \
@@ -22,6 +23,7 @@ proc track {y x0 x1} {rect metal2 [expr {min($x0, $x1) - 0.2}] [expr {$y - 0.2}]
 proc riser {x y0 y1} {rect metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1}
 
 # Join two risers of one net that meet a lane side by side.
+# Risers more than 1 um apart are left unjoined, since a lane track already joins them.
 proc bridge {y x0 x1} {
     if {abs($x1 - $x0) > 1.0} return
     rect metal3 [expr {min($x0, $x1) - 0.19}] [expr {$y - 0.19}] \
@@ -101,7 +103,7 @@ proc channel_offset {name model} {
         [magic::i2u [expr {($cy0 + $cy1 - $y0 - $y1) / 2.0}]]]
 }
 
-# outline of a device before it is placed: width and bar offset
+# width of a device's outline before it is placed
 proc span {model w l} {
     set well [expr {[string match *pfet* $model] ? 0.36 : 0}]
     return [expr {$l + 0.58 + $well}]
@@ -181,4 +183,24 @@ proc share {w n} {
     set units [lrepeat [expr {$n - 1}] $unit]
     lappend units [expr {round(($w - ($n - 1) * $unit) * 100.0) / 100.0}]
     return $units
+}
+
+# Place a MIM cap from the generator with its outline's lower left, or its centre, at (x, y).
+# The generator clamps a plate side to 30 um, so its limits are raised to the drawn size.
+proc mim {name w l x y {anchor corner}} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p wmax $w
+    dict set p lmax $l
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    select cell $name
+    findbox
+    if {$anchor eq "centre"} {
+        set x [expr {$x - [magic::i2u [box width]] / 2.0}]
+        set y [expr {$y - [magic::i2u [box height]] / 2.0}]
+    }
+    move to ${x}um ${y}um
+    select clear
 }

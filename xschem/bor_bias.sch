@@ -726,24 +726,6 @@ C {devices/lab_pin.sym} 1330 100 0 0 {name=l72 sig_type=std_logic lab=EN}
 T {0.42/0.5: opens the injector
 while EN is low, so it cannot
 fight the park switches} 1290 145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1950 -150 0 0 {name=C_est_VBP
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1950 -180 0 1 {name=l73 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1950 -120 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {estimated wire load on VBP
-inside the cell, 15f} 1890 -105 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2150 -150 0 0 {name=C_est_VBN
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2150 -180 0 1 {name=l75 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2150 -120 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {estimated wire load on VBN
-inside the cell, 50f} 2090 -105 0 0 0.2 0.2 {}
 T {Supply decoupling} 2350 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -150 0 0 {name=CDECP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -180 0 1 {name=l201 sig_type=std_logic lab=VBP}

@@ -170,10 +170,6 @@ C {devices/lab_pin.sym} 20 1330 0 1 {name=l91 lab=RST_N}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l92 lab=RSTB}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l93 lab=VDD}
 T {2x pull-up} -20 1345 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2040 0 0 0 {name=C_est_RST_N m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2040 -30 0 0 {name=l94 lab=RST_N}
-C {devices/lab_pin.sym} 2040 30 0 0 {name=l95 lab=VSS}
-T {estimated wire load: buf_4 input and route} 2020 45 0 0 0.15 0.15 {}
 T {wake filter: PG waits until CMP and OK have held high for about 4 us} -20 1440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 0 1560 0 0 {name=M_PGN4 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l301 lab=PG3}

@@ -5,8 +5,8 @@ designed at transistor level on the sky130A PDK. It asserts the active-low reset
 falls through 1.60 V and releases it four 32 kHz clock cycles after VDD has risen back through the
 rising trip, 20 to 50 mV higher. It draws about 1.8 µA while it watches and a few nA in power-down.
 The comparator uses a self-biased load-stage tail, whose PMOS tail takes its gate from the
-comparator's own node B instead of a second bias. The comparator core is drawn in Magic and every
-trip and response figure is taken with its extracted netlist.
+comparator's own node B instead of a second bias. The comparator core, the bias and the clamp are
+drawn in Magic, and every trip and response figure is taken with their extracted netlists.
 
 ## Block diagram
 
@@ -28,11 +28,10 @@ trip and response figure is taken with its extracted netlist.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bor.toml`, run on 2026-12-25, with the
-comparator core bor_cmp extracted from its layout (wiring capacitance) and the divider, bias,
-clamp and sequencer simulated from their schematics with the kit's devices ("core extracted" in the
-last column). Rows marked (own) are
-the project's own. Trip figures are static and taken at trim code 4, before trim. The corners are
+Every figure below comes from `signoff run signoff/bor.toml`, run on 2026-12-25, with bor_bias,
+bor_cmp and bor_clamp extracted from their layouts (wiring capacitance) and the divider and
+sequencer simulated from their schematics with the kit's devices ("extracted" in the last column).
+Rows marked (own) are the project's own. Trip figures are static and taken at trim code 4, before trim. The corners are
 tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high poly resistance and capacitance) and ff_hot
 (ff, 1.98 V, 125 °C, low resistance and capacitance). Rows at 1.71 and 1.98 V show the worse of the
 two supplies.
@@ -72,9 +71,8 @@ OK's own rising threshold there. OK falls again at 1.277 V (tt), 1.365 V (ss_col
 falling trip, and their static hysteresis spans 15.9 to 46.4 mV (see `signoff/pending`).
 
 The row `core_hysteresis` comes from `signoff run signoff/bor_cmp.toml` of the same day, with the
-core extracted. Its figures are met, but the row stays in `signoff/pending` because its bench
-biases the core from bor_bias and loads it with bor_clamp, which are not drawn. The core passes
-DRC (KLayout and Magic), LVS and extraction, and LVS refuses the planted fault `nwell_strap`.
+core, its bias and the clamp extracted. All three cells pass DRC (KLayout and Magic), LVS and
+extraction, and LVS refuses the planted fault `nwell_strap`.
 The rows `model_trip` and `seq_*` wait for the Verilog-A model, the sequencer's bench and its
 flow. The runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`.
 
@@ -86,7 +84,7 @@ installs the Debian packages it finds missing.
 
 | command | what it does |
 |---|---|
-| `make` | netlists every xschem cell, synthesises the sequencer to sky130_fd_sc_hd cells, draws the comparator core and runs the brownout bench at tt |
+| `make` | netlists every xschem cell, synthesises the sequencer to sky130_fd_sc_hd cells, draws the comparator core, bias and clamp, and runs the brownout bench at tt |
 | `make test` | runs `signoff run` on every configuration in `signoff/` |
 
 `make sim BENCH=trip CORNER=ss_cold` runs one bench at one corner while you design.
@@ -126,16 +124,26 @@ microsecond after EN rises, even with VDD below the trip. PG is the flops' async
 it passes through a glitch filter: a 2.9 MΩ poly resistor and a 2 pF MIM capacitor, emptied at once
 when CMP or OK falls. The filter delays only the release, never the assertion.
 
-## Comparator core layout
+## Layout
 
 ![bor_cmp layout](doc/bor_cmp.png)
 
 `layout/bor_cmp.tcl` draws bor_cmp from the kit's device generators in Magic (70 × 35 µm). The
 input pair is split into four units a device on a common centroid with dummies, in its own n-well
 strapped to CS. The NMOS mirrors share one interdigitated row inside a p-tap ring, and the load
-stage sits in an n-well tied to C. `make layout` writes `build/layout/bor_cmp.gds` and the picture
-above, which `layout/bor_cmp_png.py` makes and `make picture` copies into `doc/`. Nothing drawn or
-extracted is committed.
+stage sits in an n-well tied to C.
+
+`layout/bor_bias.tcl` (186 × 32 µm) and `layout/bor_clamp.tcl` (185 × 33 µm) draw the bias and the
+clamp the same way. Their poly resistors (four and sixteen straight units of 180 µm) set the width
+and their MIM capacitors set the height. In the bias, MNREF sits in the middle of its eight wide
+units and MPREF beside MPMIRROR. In the clamp, the OK detector's replica chain has an n-well of its
+own tied to TAIL, and the filter's MIM sits over the end of its resistor string so that FILT stays
+short. All three scripts source `layout/draw.tcl`, which places the kit's devices and draws the
+tracks, risers and tap rings.
+
+`make layout` writes the three GDS files to `build/layout/` and the picture above, which
+`layout/bor_cmp_png.py` makes and `make picture` copies into `doc/`. Nothing drawn or extracted is
+committed.
 
 ## Repository
 
@@ -143,7 +151,7 @@ extracted is committed.
 |---|---|
 | `xschem/` | leaf cells bor_div, bor_bias, bor_cmp, bor_clamp (schematics and symbols) |
 | `spice/bor_top.spice` | top level |
-| `layout/` | the comparator core's Magic script and its picture script |
+| `layout/` | Magic scripts of the drawn cells, their shared drawing procedures and the core's picture script |
 | `rtl/bor_seq.sv` | release sequencer |
 | `scripts/` | sequencer synthesis (Yosys) and its SPICE writer (Tcl) |
 | `benches/` | ngspice testbenches, one per figure group, and their shared fixture |

@@ -69,6 +69,17 @@ sweeps of the first note, which ran in the default mode, show the mechanism but 
 figures. The figures that settle each row come from signoff's own runs.
 
 
+## MIM capacitors drawn smaller than asked, and a lost resistor
+
+The first drawings of the bias and the clamp failed LVS. The kit's MIM generator clamps each side
+of a plate to 30 µm without a warning, so the 32 × 32 µm capacitors came out 30 × 30 µm, about
+12 % short. In the clamp, Magic also dropped one of the sixteen filter resistors, because each was
+generated at the origin and rotated there, where it landed exactly on the one before. `mim` in
+`layout/draw.tcl` now raises the generator's limits to the drawn size, and the clamp's script
+generates each resistor at its own place before rotating it. Both cells then matched
+(`signoff extract` with a scratch configuration holding the one cell, and later
+`signoff run signoff/bor_cmp.toml`).
+
 ## PG pulse on wake, and a timer that the start-up kick defeated
 
 With VDD held at 1.5 V, below the trip, EN rising made CMP and OK both pulse high for about
