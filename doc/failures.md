@@ -206,3 +206,9 @@ the comparator (1.42 µs at ss_cold from 1.98 V, core extracted). No fix yet: a 
   name is judged. The passes now measure into `fall_v` and `rise_v`.
 - lowrail's `ok_rise_v` was OK's first rise, a start-up pulse. It is now the last rise below the
   trip.
+- The planted fault `startup_open` stopped failing `function_tt` once the bias was drawn. It
+  patched only the schematic, and every row now simulates the bias's extracted layout, so the
+  open start-up branch never reached the simulation (`.ci/run` on a clean clone, faults 1 of 2).
+  The patch now opens the injector's drain in the schematic and in the layout alike, so LVS
+  still matches, and the fault builds with `make views layout`. On a patched copy, brownout at
+  tt printed `release_edges = 0`.
