@@ -38,36 +38,36 @@ two supplies.
 
 | row | what | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.601 V | 1.605 V | 1.596 V | core extracted |
-| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.561 to 1.631 V | – | – | core extracted |
-| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.632 V | 1.628 V | 1.638 V | core extracted |
-| `hysteresis` | static rising less falling trip | 20 to 50 mV | 30.6 mV | 23.4 mV | 41.8 mV | core extracted |
-| `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | core extracted |
-| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 1.20 µs | 1.42 µs | 1.00 µs | core extracted |
-| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 7.6e-6 | 7.9e-6 | 1.8e-5 | core extracted |
-| `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 0.96 µs | 1.10 µs | 0.75 µs | core extracted |
-| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 8.5e-7 | 8.5e-5 | 8.2e-7 | core extracted |
-| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 5.99 µs | 6.98 µs | 4.84 µs | core extracted |
-| `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9997 | 0.9994 | 0.9998 | core extracted |
-| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.80 µA | – | – | core extracted |
-| `idd_pd` | VDD current, EN low | at most 100 nA | 5.5 nA | – | – | core extracted |
-| `function_tt` | CLK rising edges from release to RST_N rising | 4 | 4 | – | – | core extracted |
-| `function` | the same at every corner | 4 | 4 | 4 | 4 | core extracted |
-| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.92 µA | 1.45 µA | 2.61 µA | core extracted |
-| `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 | core extracted |
-| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.3e-5 | 5.9e-6 | 1.6e-5 | core extracted |
-| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.4e-3 | 1.7e-3 | 1.4e-3 | core extracted |
-| `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 9.8e-4 | 1.0e-3 | 1.1e-3 | core extracted |
-| `enable_release` (own) | CLK rising edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 | core extracted |
-| `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.32 V | 1.40 V | 1.26 V | core extracted |
-| `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.2 mV | 6.4 mV | 11.2 mV | core extracted |
+| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.601 V | 1.605 V | 1.596 V | extracted |
+| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.560 to 1.631 V | – | – | extracted |
+| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.632 V | 1.628 V | 1.638 V | extracted |
+| `hysteresis` | static rising less falling trip | 20 to 50 mV | 30.6 mV | 23.4 mV | 41.8 mV | extracted |
+| `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | extracted |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 1.24 µs | 1.49 µs | 1.04 µs | extracted |
+| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 5.7e-5 | 2.9e-5 | 1.2e-4 | extracted |
+| `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 0.98 µs | 1.12 µs | 0.78 µs | extracted |
+| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 1.3e-5 | 2.0e-4 | 1.7e-5 | extracted |
+| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 6.29 µs | 7.31 µs | 5.11 µs | extracted |
+| `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9997 | 0.9994 | 0.9998 | extracted |
+| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.80 µA | – | – | extracted |
+| `idd_pd` | VDD current, EN low | at most 100 nA | 5.5 nA | – | – | extracted |
+| `function_tt` | CLK rising edges from release to RST_N rising | 4 | 4 | – | – | extracted |
+| `function` | the same at every corner | 4 | 4 | 4 | 4 | extracted |
+| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.92 µA | 1.45 µA | 2.61 µA | extracted |
+| `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 | extracted |
+| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.2e-4 | 2.2e-5 | 2.5e-5 | extracted |
+| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.3e-3 | 1.6e-3 | 1.3e-3 | extracted |
+| `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 8.9e-4 | 9.1e-4 | 9.5e-4 | extracted |
+| `enable_release` (own) | CLK rising edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 | extracted |
+| `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.32 V | 1.40 V | 1.26 V | extracted |
+| `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.2 mV | 6.4 mV | 11.2 mV | extracted |
 | `model_trip` | model's falling trip less the transistors' | ±10 mV | not built | not built | not built | not built |
 | `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | not built | – | – | not built |
 | `seq_setup`, `seq_hold`, `seq_route` | sequencer's stock flow | slack ≥ 0, 0 violations | not built | – | – | not built |
 
 CMP never read falsely high above 0.5 V on the lowrail ramp at these corners, so `ok_margin` is
-OK's own rising threshold there. OK falls again at 1.277 V (tt), 1.365 V (ss_cold) and 1.209 V
-(ff_hot) on the way down. The 30 mismatch samples at tt have a standard deviation of 16.3 mV on the
+OK's own rising threshold there. OK falls again at 1.275 V (tt), 1.363 V (ss_cold) and 1.208 V
+(ff_hot) on the way down. The 30 mismatch samples at tt have a standard deviation of 16.7 mV on the
 falling trip, and their static hysteresis spans 15.9 to 46.4 mV (see `signoff/pending`).
 
 The row `core_hysteresis` comes from `signoff run signoff/bor_cmp.toml` of the same day, with the
