@@ -13,7 +13,7 @@ CORNER ?= tt
 export PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all views layout picture sim test clean
+.PHONY: all views layout picture sim unit test clean
 
 all: views layout
 	signoff sim signoff/bor.toml brownout --corner tt
@@ -48,7 +48,10 @@ picture: build/layout/bor_cmp.png
 sim: views layout
 	signoff sim signoff/bor.toml $(BENCH) --corner $(CORNER)
 
-test: views layout
+unit:
+	@for t in $(wildcard tests/*.test); do echo "tclsh $$t"; tclsh $$t || exit 1; done
+
+test: views layout unit
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

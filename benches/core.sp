@@ -29,9 +29,10 @@ set num_threads=1
 * pass 1: 2 mV/us from 0.38 to 0.42 V and back
 * passes 2 and 3: 0.2 mV/us, then the slow rate, each through a window that starts ahead of
 * the static trip and ends just past the last pass's trip, which a ramp always delays
+* Once a pass misses a trip the windows stay as they are, so the figures print as zero.
 set found = 1
 foreach pass 1 2 3
-  if $pass > 1
+  if $pass > 1 and $found = 1
     let ahead = 0.012
     let beyond = 0.001
     if $pass = 3

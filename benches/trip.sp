@@ -19,9 +19,10 @@ set num_threads=1
 * pass 1: rough trips at 2 V/ms from 1.70 down to 1.50 V and from 1.50 up to 1.75 V
 * passes 2 and 3: 0.2 V/ms, then the slow rate, each through a window that starts past the
 * static trip and ends just beyond the last pass's trip, which a ramp always delays
+* Once a pass misses a trip the windows stay as they are, so the figures print as zero.
 set found = 1
 foreach pass 1 2 3
-  if $pass > 1
+  if $pass > 1 and $found = 1
     let ahead = 0.04
     let beyond = 0.005
     if $pass = 3
@@ -70,9 +71,10 @@ end
 let vtrip_fall = fall_v
 let vtrip_rise = rise_v
 let hyst_mv = (vtrip_rise - vtrip_fall)*1000
+* A missing trip prints figures that fail every trip row, the rising one too.
 if $found = 0
   let vtrip_fall = 0
-  let vtrip_rise = 0
+  let vtrip_rise = 10
   let hyst_mv = 0
 end
 
