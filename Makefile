@@ -13,7 +13,7 @@ CORNER ?= tt
 export PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all views layout picture sim unit test clean
+.PHONY: all views layout picture curves sim unit test clean
 
 all: views layout
 	signoff sim signoff/bor.toml brownout --corner tt
@@ -45,11 +45,22 @@ build/layout/bor_cmp.png: build/layout/bor_cmp.gds layout/bor_cmp_png.py
 picture: build/layout/bor_cmp.png
 	cp $< doc/bor_cmp.png
 
+# Runs for the datasheet's curves, then the PNG files in doc/
+CURVES := build/curves
+curves: views layout
+	rm -rf $(CURVES)
+	signoff sim signoff/bor.toml trip --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,27,85,125 --out $(CURVES)/trip
+	signoff sim signoff/bor.toml trim --corner tt,ss_cold,ff_hot --out $(CURVES)/trim
+	signoff sim signoff/bor.toml brownout --corner tt --out $(CURVES)/brownout
+	signoff sim signoff/bor.toml wake --corner tt --out $(CURVES)/wake
+	signoff sim signoff/bor.toml idd --corner tt,ss_cold,ff_hot --at vdd=1.6,1.71,1.8,1.9,1.98 --out $(CURVES)/idd
+	python3 scripts/curves.py $(CURVES) doc
+
 sim: views layout
 	signoff sim signoff/bor.toml $(BENCH) --corner $(CORNER)
 
 unit:
-	@for t in $(wildcard tests/*.test); do echo "tclsh $$t"; tclsh $$t || exit 1; done
+	@status=0; for t in $(wildcard tests/*.test); do echo "tclsh $$t"; tclsh $$t || status=1; done; exit $$status
 
 test: views layout unit
 	@status=0; for config in $(CONFIGS); do \

@@ -1,6 +1,6 @@
 * Bench fixture for the brown-out reset macro
 
-* macro at trim code 4
+* macro, trim code 4 unless a bench alters trim_code
 xdut vdd 0 en trim2 trim1 trim0 vref clk rst_n bor_top
 
 * driver and load supply, a copy of VDD so that i(vdd) is the macro alone
@@ -21,14 +21,19 @@ vclk_unit clk_unit 0 pwl(0n 0 1n 0.0625 2n 0.125 3n 0.1875 4n 0.25 5n 0.3125 6n 
 bclk clk_s 0 v = v(vdd_drv)*v(clk_unit)
 rclk clk_s clk 1k
 
-* enable and trim pins through 10 kOhm, code 4
+* enable and trim pins through 10 kOhm, code trim_code
+.param trim_code=4
+.param trim_bit2={floor(trim_code/4)} trim_bit1={floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit0={trim_code - 2*floor(trim_code/2)}
 ven_unit en_unit 0 pwl(0 0 {en_at} 0 {en_at+20n} 1 {en_off} 1 {en_off+20n} 0)
 ben en_s 0 v = v(vdd_drv)*v(en_unit)
 ren en_s en 10k
-btrim2 trim2_s 0 v = v(vdd_drv)
+btrim2 trim2_s 0 v = v(vdd_drv)*trim_bit2
 rtrim2 trim2_s trim2 10k
-rtrim1 trim1 0 10k
-rtrim0 trim0 0 10k
+btrim1 trim1_s 0 v = v(vdd_drv)*trim_bit1
+rtrim1 trim1_s trim1 10k
+btrim0 trim0_s 0 v = v(vdd_drv)*trim_bit0
+rtrim0 trim0_s trim0 10k
 
 * RST_N load, hd buffer input and wire
 xload rst_n 0 0 vdd_drv vdd_drv rst_load sky130_fd_sc_hd__buf_4
