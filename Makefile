@@ -53,7 +53,7 @@ curves: views layout
 	signoff sim signoff/bor.toml trim --corner tt,ss_cold,ff_hot --out $(CURVES)/trim
 	signoff sim signoff/bor.toml brownout --corner tt --out $(CURVES)/brownout
 	signoff sim signoff/bor.toml wake --corner tt --out $(CURVES)/wake
-	signoff sim signoff/bor.toml idd --corner tt,ss_cold,ff_hot --at vdd=1.6,1.71,1.8,1.9,1.98 --out $(CURVES)/idd
+	signoff sim signoff/bor.toml idd --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.9,1.98 --out $(CURVES)/idd
 	python3 scripts/curves.py $(CURVES) doc
 
 sim: views layout

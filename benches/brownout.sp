@@ -46,5 +46,8 @@ echo "t_cmp_rise_us = $&t_cmp_rise_us"
 echo "t_rst_rise_us = $&t_rst_rise_us"
 echo "release_edges = $&release_edges"
 echo "enable_edges = $&enable_edges"
+
+* waveform for the datasheet
+wrdata brownout_wave.txt v(vdd) v(xdut.cmp) v(xdut.pg) v(rst_n)
 .endc
 .end

@@ -59,5 +59,8 @@ echo "pg_frac = $&pg_frac"
 echo "rst_frac = $&rst_frac"
 echo "bias_us = $&bias_us"
 echo "iref_na = $&iref_na"
+
+* waveform for the datasheet
+wrdata wake_wave.txt v(xdut.cmp) v(xdut.pg) v(rst_n) i(vprobe)
 .endc
 .end
