@@ -51,8 +51,11 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        at tt). The lowrail bench now gives OK rising for good at 1.316, 1.396 and 1.258 V and
        falling at 1.277, 1.365 and 1.209 V (tt, ss_cold, ff_hot), so VDD resting at 1.2 V lies
        below OK's falling threshold. OK then fell 5.9 µs (tt) and 6.1 µs (ss_cold) after
-       trip − 50 mV on the drop bench, and not at all at ff_hot. The OK path's own 1.5 µs budget
-       has no bench yet (``clamp_ok_fall`` in the pending list).
+       trip − 50 mV on the drop bench, and not at all at ff_hot. The okfall bench now times the
+       OK path from VDD passing OK's own threshold at 1 V/µs: 6.32, 14.33 and 4.96 µs from
+       1.71 V and 9.82, over 19 and 7.40 µs from 1.98 V (tt, ss_cold, ff_hot), against its
+       1.5 µs budget (``ok_fall`` in the pending list). Probes put the delay on the VBN-biased
+       sink and on VBN sagging as the bias starves, not on the leaker, which carries picoamps.
    * - 4
      - dfrtp_1 leakage at ff_hot takes the worst-corner total to about 3 µA.
      - moderate (stretch row)

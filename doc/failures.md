@@ -176,8 +176,18 @@ where it falls on the way down: 1.316 and 1.277 V at tt, 1.396 and 1.365 V at ss
 `--corner tt`). VDD resting at 1.2 V is thus below OK's falling threshold at every corner, and OK
 falls slowly there because the bias starves. The bench does not take VDD through OK's threshold
 at 1 V/µs, so it does not measure the OK path's own 1.5 µs budget. Reset is carried by
-the comparator (1.42 µs at ss_cold from 1.98 V, core extracted). No fix yet: a bench that takes VDD through OK's threshold at
-1 V/µs is still to be built, and the item stands in `signoff/pending`.
+the comparator (1.42 µs at ss_cold from 1.98 V, core extracted).
+
+The okfall bench now finds OK's falling threshold on a slow dip, returns to the supply, and then
+drops VDD at 1 V/µs to 0.9 V. OK fell 6.32, 14.33 and 4.96 µs after VDD passed that threshold from
+1.71 V, and 9.82, over 19 and 7.40 µs from 1.98 V (tt, ss_cold, ff_hot; `signoff sim` with the
+bench in a scratch copy of `signoff/bor.toml`, bias, core and clamp extracted). Scratch probes
+of the extracted macro found three causes. Only the VBN-biased sink pulls the detector's node X
+down, and X starts near the old VDD, so the swing is larger from 1.98 V. X carries about 90 fF,
+mostly the replica chain's device capacitance through M_BYP. Most of all, VBN sags by about
+130 mV as the bias starves, so the sink current falls 20 times at tt and 65 times at ss_cold.
+With VBN held by an ideal source in a scratch copy, OK fell in 1.91 µs (tt) and 2.40 µs
+(ss_cold). The leaker plays no part. The row `ok_fall` stands in `signoff/pending`.
 
 ## Bench faults
 
@@ -212,3 +222,10 @@ the comparator (1.42 µs at ss_cold from 1.98 V, core extracted). No fix yet: a 
   The patch now opens the injector's drain in the schematic and in the layout alike, so LVS
   still matches, and the fault builds with `make views layout`. On a patched copy, brownout at
   tt printed `release_edges = 0`.
+- With the planted fault `divider_unit` the rising trip lay above pass 1's window of the trip
+  bench. The later passes then built their windows from a zero, ngspice refused a negative stop
+  time and the run was void. A missing rising trip would also have printed 0 V, which meets the
+  `trip_rise` row's bare maximum. A pass that misses a trip now leaves the windows as they are
+  (also in the core and model decks), and the bench prints 0 V for the falling trip and 10 V for
+  the rising one, which fail their rows (`signoff sim signoff/bor.toml trip --corner tt
+  --samples 0` on a patched copy).
