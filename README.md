@@ -61,9 +61,12 @@ two supplies.
 | `enable_release` (own) | CLK rising edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 | extracted |
 | `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.32 V | 1.40 V | 1.26 V | extracted |
 | `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.2 mV | 6.4 mV | 11.2 mV | extracted |
-| `model_trip` | model's falling trip less the transistors' | ±10 mV | not built | not built | not built | not built |
-| `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | not built | – | – | not built |
-| `seq_setup`, `seq_hold`, `seq_route` | sequencer's stock flow | slack ≥ 0, 0 violations | not built | – | – | not built |
+| `trim_monotonic` (own) | falling trip rises with every trim code | 1 | 1 | 1 | 1 | extracted |
+| `trim_step_min`, `trim_step_max` (own) | trip steps between neighbouring codes | 10 to 20 mV | 14.07 to 15.74 mV | 14.12 to 15.80 mV | 13.99 to 15.65 mV | extracted |
+| `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low, from 1.71 and 1.98 V | at most 1.5 µs | 9.82 µs | over 19 µs | 7.40 µs | extracted, open |
+| `model_trip` | model's falling trip less the transistors' | ±10 mV | −0.84 mV | −0.88 mV | −0.78 mV | model and extracted |
+| `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | 0, 0 | – | – | RTL |
+| `seq_route`, `seq_setup`, `seq_hold` | sequencer's stock flow, slow and fast corners, 5 % derate | 0 violations, slack ≥ 0 | 0, 8.82 ns, 0.50 ns | – | – | routed |
 
 CMP never read falsely high above 0.5 V on the lowrail ramp at these corners, so `ok_margin` is
 OK's own rising threshold there. OK falls again at 1.275 V (tt), 1.363 V (ss_cold) and 1.208 V
@@ -72,22 +75,30 @@ falling trip, and their static hysteresis spans 15.9 to 46.4 mV (see `signoff/pe
 
 The row `core_hysteresis` comes from `signoff run signoff/bor_cmp.toml` of the same day, with the
 core, its bias and the clamp extracted. All three cells pass DRC (KLayout and Magic), LVS and
-extraction, and LVS refuses the planted fault `nwell_strap`.
-The rows `model_trip` and `seq_*` wait for the Verilog-A model, the sequencer's bench and its
-flow. The runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`.
+extraction, and LVS refuses the planted fault `nwell_strap`. The planted faults `startup_open`,
+`divider_unit` and `seq_three_edges` fail their rows. The runs at the crossings of the
+specification's ranges are recorded in `doc/crossings.md`.
+
+The OK path misses its own 1.5 µs budget at every corner (`ok_fall`, open in `signoff/pending`).
+Reset is still asserted by the comparator within 1.49 µs on the same kind of drop
+(`assert_delay`). The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, every
+figure with its source, the main curves and the behavioural model's parameters.
 
 ## Getting started
 
 You need the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, KLayout,
-Yosys with `read_slang`, tclsh, make and `signoff`, the project's sign-off command. `.ci/run`
-installs the Debian packages it finds missing.
+Yosys with `read_slang`, Icarus Verilog, OpenVAF, OpenROAD with its flow scripts under
+`$FLOW_HOME`, tclsh, make and `signoff`, the project's sign-off command. `.ci/run` installs the
+Debian packages it finds missing and stops when a tool that Debian does not carry is absent.
 
 | command | what it does |
 |---|---|
 | `make` | netlists every xschem cell, synthesises the sequencer to sky130_fd_sc_hd cells, draws the comparator core, bias and clamp, and runs the brownout bench at tt |
-| `make test` | runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the unit tests of the benches' parsers, then `signoff run` on every configuration in `signoff/` |
 
-`make sim BENCH=trip CORNER=ss_cold` runs one bench at one corner while you design.
+`make sim BENCH=trip CORNER=ss_cold` runs one bench at one corner while you design. `make curves`
+reruns the benches behind the datasheet's curves and redraws them in `doc/` (about 10 minutes).
+`make unit` runs only the unit tests.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending` with its reason, and exits 0. SIGNOFF FAIL
@@ -150,11 +161,13 @@ committed.
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells bor_div, bor_bias, bor_cmp, bor_clamp (schematics and symbols) |
+| `model/bor.va` | behavioural model (Verilog-A for OpenVAF) |
+| `flow/bor_seq/` | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | `spice/bor_top.spice` | top level |
 | `layout/` | Magic scripts of the drawn cells, their shared drawing procedures and the core's picture script |
 | `rtl/bor_seq.sv` | release sequencer |
-| `scripts/` | sequencer synthesis (Yosys) and its SPICE writer (Tcl) |
-| `benches/` | ngspice testbenches, one per figure group, and their shared fixture |
+| `scripts/` | sequencer synthesis (Yosys), its SPICE writer (Tcl) and the datasheet's curves (Python) |
+| `benches/` | ngspice testbenches, one per figure group, their shared fixture, and the command benches of the model, the sequencer and its flow |
 | `signoff/` | configurations, the locked limits (exact copies) and the pending list |
-| `tests/faults/` | planted faults, each a patch that is applied to a copy |
-| `doc/` | design review table, design failure notes, crossing runs and the layout picture |
+| `tests/` | unit tests of the benches' parsers and their inputs (`cases/`), and the planted faults (`faults/`), each a patch that is applied to a copy |
+| `doc/` | datasheet and its curves, design review table, design failure notes, crossing runs and the layout picture |

@@ -1,0 +1,213 @@
+# essel-trip brown-out reset datasheet
+
+essel-trip watches the 1.8 V core rail of a SKY130 microcontroller and is powered by that rail.
+It asserts the active-low reset RST_N when VDD falls through 1.60 V and releases it on the fourth
+rising edge of the 32 kHz clock after VDD has risen back through the rising trip, 20 to 50 mV
+higher. Assertion is asynchronous: on a 1 V/µs fall RST_N is low within 2 µs of VDD passing 50 mV
+below the trip. Below about 1.3 V a
+starvation detector holds reset on its own, so reset holds for any rail down to 1.2 V. The macro
+draws about 1.8 µA while it watches and a few nA with EN low.
+
+The divider, the bias, the comparator and the clamp are transistor circuits on the sky130A PDK.
+The bias, the comparator core and the clamp are drawn in Magic and every analog figure below is
+taken with their extracted netlists. The divider is simulated from its schematic. The release
+sequencer is four sky130_fd_sc_hd flip-flops, simulated as the kit's transistors in the analog
+runs.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | watched 1.8 V core rail, also the macro's supply |
+| VSS | supply | ground |
+| EN | input | high to watch, low for power-down |
+| TRIM2, TRIM1, TRIM0 | input | static trim code, 4 (100) nominal |
+| VREF | input | 0.4 V reference |
+| CLK | input | 32 kHz clock for the release count |
+| RST_N | output | active-low reset, drives a standard-cell input and its wire |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD in operation | 1.71 | 1.80 | 1.98 | V |
+| VDD with reset held | 1.2 | | | V |
+| temperature | −40 | 27 | 125 | °C |
+| VREF | | 0.400 | | V |
+| VREF source resistance | | | 10 | kΩ |
+| CLK frequency | | 32.768 | | kHz |
+| CLK edge time | | | 20 | ns |
+| EN and TRIM source resistance | | | 10 | kΩ |
+
+The trim code must be static while EN is high. EN may rise at any VDD in the operating range or
+below the trip. The first release after EN rises also waits for four clock edges.
+
+## Operation
+
+The divider scales VDD by k = 0.2475 at code 4 and the comparator compares the tap with VREF. The
+comparator's hysteresis comes from positive feedback in its self-biased load stage. When VDD falls
+through the falling trip, the comparator output CMP falls, the clamp's PG falls and clears the
+sequencer's flip-flops at once, and RST_N falls. When VDD rises through the rising trip, CMP rises
+and PG follows once CMP and OK have held high for about 4 µs. RST_N rises on the fourth rising
+CLK edge after PG.
+
+![Brown-out at tt: VDD dips from 1.8 to 1.5 V and back at 3 V/ms](brownout.png)
+
+The figure shows the brownout bench at tt, 1.8 V (`make curves`, extracted). EN rises at 5 µs,
+PG follows at 10 µs, and RST_N is released at 127 µs on the fourth clock edge. The dip at 3 V/ms
+takes VDD through the falling trip, and RST_N falls with CMP and PG at 252 µs. On the way up CMP
+rises at 330 µs, PG follows 3.5 µs later, and RST_N rises at 440 µs on the fourth clock edge
+after PG.
+
+![Wake at tt, 1.71 V](wake.png)
+
+EN rising restarts the bias (`make curves`, wake bench, tt, 1.71 V, extracted). The start-up
+branch kicks the reference current to about 4 µA for a microsecond before it settles at about
+95 nA, CMP is valid about 1 µs after EN, and PG waits for its filter. RST_N stays low until the
+fourth clock edge after PG, beyond the 70 µs of the run.
+
+## Characteristics
+
+Every figure comes from `signoff run` on each configuration in `signoff/`, run on 2026-12-25
+through `.ci/run` on a clean clone. The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V,
+−40 °C, high poly resistance and capacitance) and ff_hot (ff, 1.98 V, 125 °C, low resistance and
+capacitance). Rows taken at 1.71 and 1.98 V show the worse of the two supplies. Rows marked (own)
+are the project's additions to the specification. The source column says what was simulated:
+"extracted" means the bias, comparator core and clamp from their layouts with the divider and
+sequencer from their schematics, "model" is the Verilog-A model, "RTL" is the sequencer's
+SystemVerilog in Icarus, and "routed" is the stock OpenROAD flow's final layout.
+
+| row | condition | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.6011 V | 1.6047 V | 1.5960 V | extracted |
+| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.560 to 1.631 V | | | extracted |
+| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.6317 V | 1.6281 V | 1.6378 V | extracted |
+| `hysteresis` | rising less falling trip | 20 to 50 mV | 30.6 mV | 23.4 mV | 41.8 mV | extracted |
+| `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | extracted |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs | at most 2 µs | 1.24 µs | 1.49 µs | 1.04 µs | extracted |
+| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 5.7e-5 | 2.9e-5 | 1.2e-4 | extracted |
+| `wake_valid` | EN rising to CMP valid | at most 20 µs | 0.98 µs | 1.12 µs | 0.78 µs | extracted |
+| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 1.3e-5 | 2.0e-4 | 1.7e-5 | extracted |
+| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 6.29 µs | 7.31 µs | 5.11 µs | extracted |
+| `tail_start` | load-stage tail, least over most current, 64 starting states | at least 0.9 | 0.9997 | 0.9994 | 0.9998 | extracted |
+| `idd_active` | supply current, enabled, 1.8 V | at most 6 µA | 1.80 µA | | | extracted |
+| `idd_pd` | supply current, EN low | at most 100 nA | 5.5 nA | | | extracted |
+| `function_tt` | clock edges from release to RST_N rising | 4 | 4 | | | extracted |
+| `function` | the same at every corner | 4 | 4 | 4 | 4 | extracted |
+| `model_trip` | model's falling trip less the transistors' | ±10 mV | −0.84 mV | −0.88 mV | −0.78 mV | model and extracted |
+| `seq_bench` | sequencer against its reference, cycle by cycle | 0 failures | 0 | | | RTL |
+| `seq_reset` | unknown RDY once PG has been low | 0 | 0 | | | RTL |
+| `seq_route` | detailed-route violations | 0 | 0 | | | routed |
+| `seq_setup` | worst setup slack, slow and fast, 5 % derate | at least 0 ns | 8.82 ns | | | routed |
+| `seq_hold` | worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.50 ns | | | routed |
+| `idd_active_worst` | supply current, enabled (stretch) | at most 3 µA | 1.92 µA | 1.45 µA | 2.61 µA | extracted |
+| `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 | extracted |
+| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.2e-4 | 2.2e-5 | 2.5e-5 | extracted |
+| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.3e-3 | 1.6e-3 | 1.3e-3 | extracted |
+| `wake_low_pg` (own) | highest PG/VDD after EN, VDD at 1.2 and 1.5 V | at most 0.1 | 8.9e-4 | 9.1e-4 | 9.5e-4 | extracted |
+| `enable_release` (own) | clock edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 | extracted |
+| `ok_margin` (own) | OK's rise less the highest VDD with CMP falsely high | at least 50 mV | 1.32 V | 1.40 V | 1.26 V | extracted |
+| `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low | at most 1.5 µs | 9.82 µs | over 19 µs | 7.40 µs | extracted, open |
+| `trim_monotonic` (own) | falling trip rises with every code | 1 | 1 | 1 | 1 | extracted |
+| `trim_step_min` (own) | smallest trip step between codes | at least 10 mV | 14.07 mV | 14.12 mV | 13.99 mV | extracted |
+| `trim_step_max` (own) | largest trip step between codes | at most 20 mV | 15.74 mV | 15.80 mV | 15.65 mV | extracted |
+| `core_hysteresis` | comparator core alone, at its input | 5.0 to 12.5 mV | 8.24 mV | 6.38 mV | 11.18 mV | extracted |
+
+Trips are static: VDD passes each trip on a ramp slow enough that halving its rate moves the trip
+by less than 1 mV. CMP never read falsely high above 0.5 V on the lowrail ramp at these corners,
+so `ok_margin` is OK's own rising threshold. OK falls again at 1.275 V (tt), 1.363 V (ss_cold) and
+1.208 V (ff_hot). The 30 mismatch samples at tt have a standard deviation of 16.7 mV on the falling
+trip.
+
+## Trip over temperature
+
+![Static trips over temperature](trip.png)
+
+Over −40 to 125 °C the falling trip moves by at most 8.7 mV and the rising trip by at most
+9.7 mV, so the hysteresis grows from about 24 mV at −40 °C to about 41 mV at 125 °C at every
+process corner (`make curves`, trip bench with `--at temp=-40,27,85,125`, extracted). The
+corner's own supply and poly resistance are kept at each temperature.
+
+## Trim
+
+![Static falling trip over the trim codes](trim.png)
+
+Each code moves the falling trip by 14 to 16 mV, and the trip rises with the code. The steps grow
+towards code 7 because the trip is VREF / k and the taps are equal resistor steps (trim bench,
+`make curves`, extracted). The hysteresis follows the trip, since it is fixed at the comparator's
+input.
+
+| code | tt (V) | ss_cold (V) | ff_hot (V) |
+|---|---|---|---|
+| 0 | 1.5432 | 1.5466 | 1.5384 |
+| 1 | 1.5573 | 1.5607 | 1.5524 |
+| 2 | 1.5716 | 1.5751 | 1.5667 |
+| 3 | 1.5862 | 1.5897 | 1.5812 |
+| 4 | 1.6011 | 1.6047 | 1.5960 |
+| 5 | 1.6163 | 1.6199 | 1.6111 |
+| 6 | 1.6317 | 1.6354 | 1.6264 |
+| 7 | 1.6475 | 1.6512 | 1.6421 |
+
+## Supply current
+
+![Supply current](idd.png)
+
+The enabled current rises with temperature because the bias is PTAT (idd bench with
+`--at vdd=1.71,1.8,1.9,1.98`, `make curves`, extracted). With EN low every branch is off, and the
+power-down current is leakage, which grows with temperature.
+
+## Behavioural model
+
+`model/bor.va` models the divider, the comparator with its hysteresis, the starvation detector and
+the PG gating in Verilog-A for OpenVAF. The comparator's decision is a state x between −1 and 1
+with τ·dx/dt = tanh((v_in + x·vhyst/2) / vsharp) − x, so the hysteresis is continuous positive
+feedback and τ sets the delay. Compile it with `openvaf model/bor.va` and load the result with
+ngspice's `osdi` command.
+
+| parameter | meaning | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| k | tap ratio VTAP/VDD at code 4 | 0.24747 | 0.24747 | 0.24740 |
+| kstep | fall of the ratio per code | 0.002326 | 0.002329 | 0.002321 |
+| vos | offset at the input | −0.006 mV | −0.007 mV | −0.005 mV |
+| vhyst | hysteresis at the input | 8.02 mV | 6.27 mV | 10.77 mV |
+| tau | decision time constant | 4.15 µs | 4.36 µs | 3.50 µs |
+| vok, vokhyst | OK's rising threshold and its hysteresis | 1.3 V, 40 mV | | |
+| tready | release filter | 5.8 µs | | |
+
+The model bench takes k and kstep from the divider alone near the trip, and vos, vhyst and τ from
+the extracted comparator core biased by the bias and loaded by the clamp at the supply where the
+macro trips. τ is the core's half-way delay after a 10 mV step past its falling trip, divided by
+ln 2. Then the model and the transistors go through the same static falling trip. The model's
+trip is 1.6003 V at tt against 1.6011 V for the transistors, and its hysteresis is 32.1 mV against
+30.6 mV. The model leaves out the sequencer, and it holds vos and vhyst at the values taken at
+the trip's supply. The OK parameters are fixed defaults from the lowrail bench, not fitted. With the divider fault
+`divider_unit` (one bottom unit 10.31 µm long instead of 105.54 µm), the model bench gave k =
+0.23248, a model trip of 1.7032 V and a transistor trip of 1.7041 V at tt, so the model follows a
+moved divider.
+
+## Release sequencer
+
+`rtl/bor_seq.sv` is four flip-flops in a shift register, cleared at once by PG low. The first
+stage takes PG as its input. The self-checking Icarus testbench checks it against a reference
+model over 3104 PG pulses and 1152 releases, including PG falling on and between clock edges and
+pulses shorter than a clock period. The stock OpenROAD flow on sky130hd routes it on a 50 × 50 µm
+die with no violation, and the worst slacks with a 5 % derate are 8.82 ns setup and 0.50 ns hold
+over the ss 100 °C 1.60 V and ff −40 °C 1.95 V Liberty corners. The kit has no Liberty at 1.71 V
+or at 125 °C, so the slow corner runs below the macro's supply.
+
+## Layout
+
+![Comparator core layout](bor_cmp.png)
+
+The comparator core is 70 × 35 µm with a common-centroid input pair in its own n-well. The bias
+(186 × 32 µm) and the clamp (185 × 33 µm) are set by their poly resistors and MIM capacitors.
+All three pass the KLayout and Magic DRC decks and LVS.
+
+## Open items
+
+These stand in `signoff/pending`, and CI prints them.
+
+| item | figure | what remains |
+|---|---|---|
+| OK path's own delay (`ok_fall`) | 4.96 to 14.33 µs from 1.71 V, 7.40 µs to over 19 µs from 1.98 V | The budget is 1.5 µs. The detector's node X is pulled down only by a VBN-biased sink, and VBN sags as the bias starves. Reset is still asserted by the comparator within 1.49 µs. |
+| hysteresis under mismatch | 15.9 to 46.4 mV over 30 samples at tt | The specification bounds the hysteresis at the corners only. The load pairs' own mismatch sets each trip, and larger loads slow the assertion. |
