@@ -35,7 +35,7 @@ runs.
 | temperature | −40 | 27 | 125 | °C |
 | VREF | | 0.400 | | V |
 | VREF source resistance | | | 10 | kΩ |
-| CLK frequency | | 32.768 | | kHz |
+| CLK frequency | | 32 | | kHz |
 | CLK edge time | | | 20 | ns |
 | EN and TRIM source resistance | | | 10 | kΩ |
 
