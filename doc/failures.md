@@ -189,6 +189,32 @@ mostly the replica chain's device capacitance through M_BYP. Most of all, VBN sa
 With VBN held by an ideal source in a scratch copy, OK fell in 1.91 µs (tt) and 2.40 µs
 (ss_cold). The leaker plays no part. The row `ok_fall` stands in `signoff/pending`.
 
+## Hysteresis spread under mismatch
+
+Thirty fixed-seed samples at tt put the static hysteresis at 15.9 to 46.4 mV, so two samples
+leave 20 to 50 mV, although every corner lies inside it (`signoff sim signoff/bor.toml trip
+--corner tt --samples 30`, bias, core and clamp extracted). The load pairs M7/M10 and M8/M9 set
+each trip, and their own VT mismatch moves the two trips apart or together. The specification
+bounds the hysteresis at the corners only, so this is the project's own item. Three sizings were
+tried in a scratch clone, each drawn and passing DRC and LVS, with the same commands
+(`trip --corner tt --samples 30`, `trip --corner ss_cold,ff_hot --samples 0` and `drop --corner
+ss_cold`, each with `--out` in the scratch folder):
+
+| attempt | change | hysteresis over 30 samples | corners (ss_cold, tt, ff_hot) | falling trip over 30 samples | assertion at ss_cold, 1.98 V |
+|---|---|---|---|---|---|
+| now | loads 7.5/3 and 8.45/3 | 16.2 to 47.3 mV, σ 7.6 | 23.4, 30.6, 41.8 mV | 1.560 to 1.631 V | 1.49 µs |
+| 1 | loads 11.25/4.5 and 12.68/4.5 (area × 2.25) | 22.1 to 44.1 mV, σ 6.0 | 25.5, 32.6, 44.0 mV | 1.569 to 1.662 V | 2.28 µs |
+| 2 | loads 4/5.3 and 4.51/5.3, M1/M2 0.45/3 | 2.0 to 33.8 mV, σ 8.4 | 10.4, 16.7, 25.8 mV | 1.577 to 1.647 V | 1.31 µs |
+| 3 | attempt 1's loads, M5/M6 14.4/3 (mirror ratio 3) | 24.9 to 43.6 mV, σ 4.8 | 25.2, 32.2, 43.2 mV | 1.571 to 1.646 V | 1.70 µs |
+
+The rerun of the present sizes gave 16.2 to 47.3 mV, since the draws differ from run to run of
+the layout. Attempt 1 narrowed the spread less than its area predicts, and the larger loads on A
+and B took the assertion past the locked 2 µs. Attempt 2 moved the loads towards strong inversion
+and lost the hysteresis itself. Attempt 3 bought the speed back with a larger mirror ratio and
+held every sample and corner, but its assertion is 1.70 µs against the 1.6 µs design target that
+leaves room for the locked 2 µs, and it raised the macro's active current at tt from 1.80 to
+2.15 µA. The present sizes stay, and the item stays in `signoff/pending` with these figures.
+
 ## Bench faults
 
 - tailstart printed zero for every run. `reset` drops the save list, so the tail current was
