@@ -71,7 +71,7 @@ two supplies.
 CMP never read falsely high above 0.5 V on the lowrail ramp at these corners, so `ok_margin` is
 OK's own rising threshold there. OK falls again at 1.275 V (tt), 1.363 V (ss_cold) and 1.208 V
 (ff_hot) on the way down. The 30 mismatch samples at tt have a standard deviation of 16.7 mV on the
-falling trip, and their static hysteresis spans 15.9 to 46.4 mV (see `signoff/pending`).
+falling trip, and their static hysteresis spans 16.2 to 47.3 mV (see `signoff/pending`).
 
 The row `core_hysteresis` comes from `signoff run signoff/bor_cmp.toml` of the same day, with the
 core, its bias and the clamp extracted. All three cells pass DRC (KLayout and Magic), LVS and

@@ -210,4 +210,4 @@ These stand in `signoff/pending`, and CI prints them.
 | item | figure | what remains |
 |---|---|---|
 | OK path's own delay (`ok_fall`) | 4.96 to 14.33 µs from 1.71 V, 7.40 µs to over 19 µs from 1.98 V | The budget is 1.5 µs. The detector's node X is pulled down only by a VBN-biased sink, and VBN sags as the bias starves. Reset is still asserted by the comparator within 1.49 µs. |
-| hysteresis under mismatch | 15.9 to 46.4 mV over 30 samples at tt | The specification bounds the hysteresis at the corners only. The load pairs' own mismatch sets each trip, and larger loads slow the assertion. |
+| hysteresis under mismatch | 16.2 to 47.3 mV over 30 samples at tt | The specification bounds the hysteresis at the corners only. The load pairs' own mismatch sets each trip, and larger loads slow the assertion. |

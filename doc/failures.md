@@ -191,9 +191,10 @@ With VBN held by an ideal source in a scratch copy, OK fell in 1.91 µs (tt) and
 
 ## Hysteresis spread under mismatch
 
-Thirty fixed-seed samples at tt put the static hysteresis at 15.9 to 46.4 mV, so two samples
+Thirty fixed-seed samples at tt put the static hysteresis at 16.2 to 47.3 mV, so two samples
 leave 20 to 50 mV, although every corner lies inside it (`signoff sim signoff/bor.toml trip
---corner tt --samples 30`, bias, core and clamp extracted). The load pairs M7/M10 and M8/M9 set
+--corner tt --samples 30`, bias, core and clamp extracted). With only the core extracted the same
+run gave 15.9 to 46.4 mV. The load pairs M7/M10 and M8/M9 set
 each trip, and their own VT mismatch moves the two trips apart or together. The specification
 bounds the hysteresis at the corners only, so this is the project's own item. Three sizings were
 tried in a scratch clone, each drawn and passing DRC and LVS, with the same commands
@@ -207,8 +208,7 @@ ss_cold`, each with `--out` in the scratch folder):
 | 2 | loads 4/5.3 and 4.51/5.3, M1/M2 0.45/3 | 2.0 to 33.8 mV, σ 8.4 | 10.4, 16.7, 25.8 mV | 1.577 to 1.647 V | 1.31 µs |
 | 3 | attempt 1's loads, M5/M6 14.4/3 (mirror ratio 3) | 24.9 to 43.6 mV, σ 4.8 | 25.2, 32.2, 43.2 mV | 1.571 to 1.646 V | 1.70 µs |
 
-The rerun of the present sizes gave 16.2 to 47.3 mV, since the draws differ from run to run of
-the layout. Attempt 1 narrowed the spread less than its area predicts, and the larger loads on A
+Attempt 1 narrowed the spread less than its area predicts, and the larger loads on A
 and B took the assertion past the locked 2 µs. Attempt 2 moved the loads towards strong inversion
 and lost the hysteresis itself. Attempt 3 bought the speed back with a larger mirror ratio and
 held every sample and corner, but its assertion is 1.70 µs against the 1.6 µs design target that
