@@ -209,5 +209,5 @@ These stand in `signoff/pending`, and CI prints them.
 
 | item | figure | what remains |
 |---|---|---|
-| OK path's own delay (`ok_fall`) | 4.96 to 14.33 µs from 1.71 V, 7.40 µs to over 19 µs from 1.98 V | The budget is 1.5 µs. The detector's node X is pulled down only by a VBN-biased sink, and VBN sags as the bias starves. Reset is still asserted by the comparator within 1.49 µs. |
-| hysteresis under mismatch | 16.2 to 47.3 mV over 30 samples at tt | The specification bounds the hysteresis at the corners only. The load pairs' own mismatch sets each trip, and larger loads slow the assertion. |
+| OK path's own delay (`ok_fall`) | 4.96 to 14.33 µs from 1.71 V, 7.40 µs to over 19 µs from 1.98 V | The budget is 1.5 µs. The detector's node X is pulled down only by a VBN-biased sink, and VBN sags as the bias starves. Of three recorded changes the best reached 1.24 to 2.08 µs but slowed the bias start past its 20 µs limit. Reset is still asserted by the comparator within 1.49 µs. |
+| hysteresis under mismatch | 16.2 to 47.3 mV over 30 samples at tt | The specification bounds the hysteresis at the corners only. The load pairs' own mismatch sets each trip. Of three recorded load sizings the best held 24.9 to 43.6 mV but slowed the assertion to 1.70 µs and raised the current to 2.15 µA. |

@@ -187,7 +187,24 @@ down, and X starts near the old VDD, so the swing is larger from 1.98 V. X carri
 mostly the replica chain's device capacitance through M_BYP. Most of all, VBN sags by about
 130 mV as the bias starves, so the sink current falls 20 times at tt and 65 times at ss_cold.
 With VBN held by an ideal source in a scratch copy, OK fell in 1.91 µs (tt) and 2.40 µs
-(ss_cold). The leaker plays no part. The row `ok_fall` stands in `signoff/pending`.
+(ss_cold). The leaker plays no part.
+
+Three changes were tried in a scratch clone. Figures are `ok_fall_us` at 1.71 / 1.98 V
+(`signoff sim` of okfall with `--at vdd=1.71,1.98`, then lowrail, wake, idd, drop, lowhold and
+brownout at the three corners, each with `--out` in the scratch folder).
+
+| attempt | change | tt | ss_cold | ff_hot | what else moved |
+|---|---|---|---|---|---|
+| 1, drawn | the sink's gates on a net held from VBN by 2.9 MΩ and a 2 pF MIM (τ about 6 µs), and a 0.42/2 pfet on VBP that clips X to about VDD when the rail falls under it | 1.24 / 1.37 µs | 1.60 / 1.71 µs | 1.64 / 2.08 µs | `bias_start` missed, 13.9 to 31.9 µs against 20 µs, because the hold capacitor charges from VBN at wake. OK's thresholds moved by 3 mV at most, and every other row held |
+| 2, drawn | attempt 1 with the replica chain reordered, so that the bypassed device sits on TAIL instead of X | 1.22 / 1.34 µs | 2.07 / 2.17 µs | 1.33 / 1.62 µs | `bias_start` missed, 14.1 to 32.1 µs |
+| 3, schematic | a diode-mirrored 4× pull-down on X driven by the clip, without the hold, and the hold with a 0.5 pF capacitor | 1.96 / 3.28 µs, 1.22 / 1.61 µs | 3.40 / 6.44 µs, 1.24 / 1.52 µs | 2.65 / 4.46 µs, 2.26 / 4.56 µs | not drawn, since both stayed over the budget |
+
+The hold removes the starvation and the clip removes the charge left on X above the falling rail.
+What remains is X's fall from VDD to the inverter's threshold, which the sink's Iref/2 must carry
+against the replica chain's channel charge, and at ff_hot the LVT chain still conducts at 0.9 V.
+A hold that draws nothing from VBN at wake (a switch with a precharge, or a bias leg of its own)
+together with more sink current is the next step. The present circuit stays, since every tried
+change broke the locked `bias_start`, and the row `ok_fall` stands in `signoff/pending`.
 
 ## Hysteresis spread under mismatch
 
