@@ -11,9 +11,7 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 
 source [file join [file dirname [info script]] draw.tcl]
-set top_cell bor_bias
-load $top_cell
-box values 0 0 0 0
+start_cell bor_bias
 
 # Place a bank of high-resistance poly resistors from one generator call, turned to run along x.
 proc resistor_bank {name l count cx cy} {
@@ -278,6 +276,4 @@ label_at VBP metal3 $x_vbp 16.0
 label_at VBN metal3 $x_vbn 16.0
 
 # write
-select top cell
-gds write build/layout/bor_bias.gds
-quit -noprompt
+write_cell

@@ -19,17 +19,8 @@ set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 set res sky130_fd_pr__res_high_po_0p35
 
-# output, from the project root unless BOR_CLAMP_GDS is set
-if {[info exists env(BOR_CLAMP_GDS)]} {
-    set gds_out $env(BOR_CLAMP_GDS)
-} else {
-    set gds_out build/layout/bor_clamp.gds
-}
-
 source [file join [file dirname [info script]] draw.tcl]
-set top_cell bor_clamp
-load $top_cell
-box values 0 0 0 0
+start_cell bor_clamp
 
 # Place a resistor from the generator turned on its side, lower left at (x, y), and return its length.
 proc resistor {name l x y} {
@@ -309,7 +300,5 @@ label_at OK metal2 [pin_x XM_PGN2 g] $line(A)
 label_at PG metal3 [dict get $riser PG] [expr {($y_nout + $y_pout) / 2.0}]
 label_at RST_N metal3 [dict get $riser RST_N] [expr {($y_nout + $y_pout) / 2.0}]
 
-# write the GDS
-select top cell
-gds write $gds_out
-quit -noprompt
+# write
+write_cell

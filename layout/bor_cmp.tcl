@@ -19,17 +19,8 @@ set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 
-# output, from the project root unless BOR_CMP_GDS is set
-if {[info exists env(BOR_CMP_GDS)]} {
-    set gds_out $env(BOR_CMP_GDS)
-} else {
-    set gds_out build/layout/bor_cmp.gds
-}
-
 source [file join [file dirname [info script]] draw.tcl]
-set top_cell bor_cmp
-load $top_cell
-box values 0 0 0 0
+start_cell bor_cmp
 
 # NMOS mirrors, one row on a common centroid
 set w_unit [expr {$w_diode / 2.0}]
@@ -311,6 +302,4 @@ label_at VDD metal1 [expr {$well_x0 + 1.0}] $y_vdd
 label_at VSS metal1 [expr {$ring_x0 + 2.0}] $ring_y0
 
 # write
-select top cell
-gds write $gds_out
-quit -noprompt
+write_cell

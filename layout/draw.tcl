@@ -1,5 +1,6 @@
 # Drawing procedures shared by the macro's layout scripts (Magic Tcl, sky130A).
-# A script sets top_cell, loads it, and places devices with these procedures.
+# A script opens its cell with start_cell, places devices with these procedures and ends with
+# write_cell.
 # Coordinates are in um; wiring runs metal1 stubs, metal2 tracks and metal3 risers.
 proc rect {layer x0 y0 x1 y1} {
     box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um \
@@ -203,4 +204,23 @@ proc mim {name w l x y {anchor corner}} {
     }
     move to ${x}um ${y}um
     select clear
+}
+
+# Open the top cell that the script draws.
+proc start_cell {name} {
+    set ::top_cell $name
+    load $name
+    box values 0 0 0 0
+}
+
+# Write the top cell to build/layout/CELL.gds from the project root, or to LAYOUT_GDS if set.
+proc write_cell {} {
+    if {[info exists ::env(LAYOUT_GDS)]} {
+        set path $::env(LAYOUT_GDS)
+    } else {
+        set path build/layout/$::top_cell.gds
+    }
+    select top cell
+    gds write $path
+    quit -noprompt
 }
