@@ -50,27 +50,30 @@ proc trip_error {model transistors} {
     return [expr {($model - $transistors) * 1000.0}]
 }
 
-# Write a deck from a template: its title, the given lines, then the rest.
-proc write_deck {template path lines} {
-    set file [open $template]
+proc read_text {path} {
+    set file [open $path]
     set text [read $file]
     close $file
-    set title [lindex [split $text \n] 0]
-    set body [join [lrange [split $text \n] 1 end] \n]
+    return $text
+}
+
+proc write_text {path text} {
     set file [open $path w]
-    puts $file $title
-    puts $file [join $lines \n]
-    puts $file $body
+    puts $file $text
     close $file
+}
+
+# Write a deck from a template: its title, the given lines, then the rest.
+proc write_deck {template path lines} {
+    set text [split [read_text $template] \n]
+    write_text $path [join [list [lindex $text 0] {*}$lines {*}[lrange $text 1 end]] \n]
 }
 
 proc run_deck {dir deck} {
     puts "ngspice $deck"
     set code [catch {exec sh -c "cd '$dir' && ngspice -b '$deck'" 2>@1} output]
     set log [file rootname [file join $dir $deck]].log
-    set file [open $log w]
-    puts $file $output
-    close $file
+    write_text $log $output
     if {$code || [regexp -line {^Error|^ERROR|simulation\(s\) aborted|doAnalyses: } $output]} {
         error "ngspice failed on $deck (see $log)"
     }
@@ -79,15 +82,11 @@ proc run_deck {dir deck} {
 
 # Copy the corner's header with the supply set to vdd.
 proc header_at {source path vdd} {
-    set file [open $source]
-    set text [read $file]
-    close $file
+    set text [read_text $source]
     if {![regsub -line {^\.param vdd=.*$} $text ".param vdd=$vdd" text]} {
         error "no .param vdd line in $source"
     }
-    set file [open $path w]
-    puts $file $text
-    close $file
+    write_text $path $text
 }
 
 proc main {} {
@@ -111,10 +110,8 @@ proc main {} {
     if {[catch {exec openvaf [file join $root model bor.va] -o [file join $dir bor.osdi] 2>@1} output]} {
         error "openvaf failed: $output"
     }
-    set file [open [file join $dir .spiceinit] w]
-    puts $file "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    puts $file "osdi [file join $dir bor.osdi]"
-    close $file
+    write_text [file join $dir .spiceinit] [join [list "set num_threads=1" "set ng_nomodcheck" \
+        "set norefvalue" "set numdgt=10" "set ngbehavior=hsa" "osdi [file join $dir bor.osdi]"] \n]
 
     # divider near the trip
     write_deck [file join $root benches model divider.sp] [file join $dir divider.sp] \
