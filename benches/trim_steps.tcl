@@ -54,14 +54,9 @@ proc trim_steps::figures {trips} {
         lappend steps [expr {([dict get $trips $code] - $below)*1000.0}]
     }
 
-    set monotonic 1
-    foreach step $steps {
-        if {$step <= 0.0} {
-            set monotonic 0
-        }
-    }
+    # The trips rise with every code exactly when the smallest step is positive.
     set sorted [lsort -real $steps]
-    return [dict create monotonic $monotonic \
+    return [dict create monotonic [expr {[lindex $sorted 0] > 0.0}] \
         step_min_mv [lindex $sorted 0] step_max_mv [lindex $sorted end]]
 }
 
