@@ -272,3 +272,11 @@ leaves room for the locked 2 µs, and it raised the macro's active current at tt
   (also in the core and model decks), and the bench prints 0 V for the falling trip and 10 V for
   the rising one, which fail their rows (`signoff sim signoff/bor.toml trip --corner tt
   --samples 0` on a patched copy).
+- The trim bench's first fixture drove the trim pins with `v(vdd_drv)*{expression}` in a
+  B-source. Under ngspice's `ngbehavior=hsa`, which signoff uses, the braces were lost and the
+  pins went to 1.6 to 5 V, so codes 2 and 3 gave one trip and codes 4 to 7 another. The three
+  bits are now `.param` lines that the sources multiply (`signoff sim` of trim at tt in a scratch
+  copy of `signoff/bor.toml`). The trip bench gave the same figures before and after.
+- `make curves` first asked the idd bench for 1.6 V, below the rising trip, where reset is never
+  released and the bench prints its failing 1000 µA, so signoff stopped the target. The supply
+  list now starts at 1.71 V.
