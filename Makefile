@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bor_div bor_bias bor_cmp bor_clamp
+CELLS := bor_div bor_bias bor_cmp bor_clamp bor_por
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/bor_seq.spice
 DRAWN := bor_cmp bor_bias bor_clamp

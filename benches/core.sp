@@ -9,7 +9,7 @@ core: static input-referred hysteresis of the comparator core
 * core under test, biased by the macro's reference and loaded by the clamp
 xbias vdd 0 en vbp vbn bor_bias
 xdut vdd 0 en inp inn vbp out bor_cmp
-xclamp vdd 0 en vbp vbn inn out 0 ok pg rst_n bor_clamp
+xclamp vdd 0 en vbp vbn inn out 0 vdd ok pg rst_n bor_clamp
 
 vdd vdd 0 {vdd}
 ven en_s 0 pwl(0 0 {en_at} 0 {en_at + 20n} {vdd})

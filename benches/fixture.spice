@@ -1,7 +1,7 @@
 * Bench fixture for the brown-out reset macro
 
 * macro, trim code 4 unless a bench alters trim_code
-xdut vdd 0 en trim2 trim1 trim0 vref clk rst_n bor_top
+xdut vdd 0 en trim2 trim1 trim0 vref clk rst_n por_n bor_top
 
 * driver and load supply, a copy of VDD so that i(vdd) is the macro alone
 edrv vdd_drv 0 vdd 0 1
@@ -38,3 +38,7 @@ rtrim0 trim0_s trim0 10k
 * RST_N load, hd buffer input and wire
 xload rst_n 0 0 vdd_drv vdd_drv rst_load sky130_fd_sc_hd__buf_4
 cwire_rst rst_n 0 50f
+
+* POR_N load, hd buffer input and wire
+xload_por por_n 0 0 vdd_drv vdd_drv por_load sky130_fd_sc_hd__buf_4
+cwire_por por_n 0 50f

@@ -44,6 +44,17 @@ proc delay_param {values} {
     }
 }
 
+# Take the monitor's rising threshold and its hysteresis from its own ramp.
+proc monitor_params {values} {
+    dict with values {
+        if {$por_rise_v <= 0 || $por_fall_v <= 0} {error "the monitor bench found no threshold"}
+        if {$por_rise_v <= $por_fall_v} {
+            error "monitor's rising threshold $por_rise_v V is not above its falling one $por_fall_v V"
+        }
+        return [dict create vpor $por_rise_v vporhyst [expr {$por_rise_v - $por_fall_v}]]
+    }
+}
+
 # Model's falling trip less the transistors', in mV.
 proc trip_error {model transistors} {
     if {$model <= 0 || $transistors <= 0} {error "a falling trip was not found"}
@@ -129,16 +140,21 @@ proc main {} {
         [list ".include [file join $dir header_block.spice]" ".include $netlist" ".param vfall=$vfall"]
     set delay [delay_param [measures [run_deck $dir delay.sp] {high_before t_input t_output}]]
 
+    # monitor on its own ramp at the corner
+    write_deck [file join $root benches por.sp] [file join $dir por.sp] \
+        [list ".include $header" ".include $netlist"]
+    set monitor [monitor_params [measures [run_deck $dir por.sp] {por_rise_v por_fall_v}]]
+
     # model and transistors through the same trip deck
-    set params [dict merge $divider $core $delay]
+    set params [dict merge $divider $core $delay $monitor]
     set card "bormodel bor"
     dict for {name value} $params {append card " $name=$value"}
     write_deck [file join $root benches model trip.sp] [file join $dir trip_model.sp] \
-        [list ".include $header" ".model $card" "nmodel vdd 0 en trim2 trim1 trim0 vref cmp ok pg bormodel"]
+        [list ".include $header" ".model $card" "nmodel vdd 0 en trim2 trim1 trim0 vref cmp ok pg por_n bormodel"]
     set model [measures [run_deck $dir trip_model.sp] {trip_fall trip_rise}]
     write_deck [file join $root benches model trip.sp] [file join $dir trip_macro.sp] \
         [list ".include $header" ".include $netlist" ".include [file join $root spice bor_top.spice]" \
-            "xtop vdd 0 en trim2 trim1 trim0 vref 0 rst_n bor_top" "bcmp cmp 0 v = v(xtop.cmp)"]
+            "xtop vdd 0 en trim2 trim1 trim0 vref 0 rst_n por_n bor_top" "bcmp cmp 0 v = v(xtop.cmp)"]
     set macro [measures [run_deck $dir trip_macro.sp] {trip_fall}]
 
     # figures
@@ -148,6 +164,8 @@ proc main {} {
         puts [format "vos_mv = %.3f" [expr {$vos * 1000}]]
         puts [format "vhyst_mv = %.3f" [expr {$vhyst * 1000}]]
         puts [format "tau_us = %.4f" [expr {$tau * 1e6}]]
+        puts [format "vpor_v = %.4f" $vpor]
+        puts [format "vporhyst_mv = %.2f" [expr {$vporhyst * 1000}]]
     }
     set model_fall [dict get $model trip_fall]
     puts [format "model_trip_v = %.5f" $model_fall]

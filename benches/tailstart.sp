@@ -10,7 +10,7 @@ ven en_s 0 {supply}
 ren en_s en 10k
 xbias vdd 0 en vbp vbn bor_bias
 xcmp vdd_cmp 0 en inp inn vbp out bor_cmp
-xclamp vdd 0 en vbp vbn inn out 0 ok pg rst_n bor_clamp
+xclamp vdd 0 en vbp vbn inn out 0 vdd ok pg rst_n bor_clamp
 
 * input held 50 mV clear of 0.4 V on either side, both through 10 kOhm
 vinn inn_s 0 0.4

@@ -9,6 +9,8 @@ set w_stack 0.65
 set w_okip 0.84
 set w_pgip 1.3
 set w_filtip 1
+set w_clear 1
+set l_low 1
 set w_rstin 1;      set w_rstip 2
 set res_pitch 0.83
 set l_res 180;      set res_count 16
@@ -64,7 +66,9 @@ set y_res [expr {$res_pitch * ($res_count - 1) + 0.175}]
 set y_vss 14.0
 set y_nout 18.1
 set y_ntop 19.8
-array set line {A 20.8 B 21.5 C 22.2 D 22.9}
+# Line E lies on the NMOS gate bars and line F on the PMOS ones.
+# A via1 that stops just short of a bar's mcon leaves a metal1 notch under 0.14 um.
+array set line {E 20.1 A 20.8 B 21.5 C 22.2 D 22.9 F 23.9}
 set y_pbot 24.3
 set y_pout 27.0
 set y_r3 27.7
@@ -90,26 +94,33 @@ set cap_x 3.0
 set cap_y -0.3
 mim XC_FILT $w_cap $l_cap $cap_x $cap_y
 
-# list the logic columns, NMOS then PMOS: name, width, left pin, right pin, gate
+# list the logic columns, NMOS then PMOS: name, width, left pin, right pin, gate, then any other model and length
 set columns [subst {
+    {XM_FILTCLR $w_clear FILT VSS LOW}  {}
     {XM_FILTDIS $w_min FILT VSS BOTHB}  {}
     {XM_FILTIN $w_min VSS FILTB FILT}   {XM_FILTIP $w_filtip VDD FILTB FILT}
     {XM_RDN $w_min VSS READY FILTB}     {XM_RDP $w_min VDD READY FILTB}
     {XM_BOTHIN $w_min VSS BOTH BOTHB}   {XM_BOTHIP $w_min VDD BOTH BOTHB}
     {XM_BOTHN2 $w_min VSS BOTHN OK}     {XM_BOTHP2 $w_min VDD BOTHB OK}
     {XM_BOTHN1 $w_min BOTHN BOTHB CMP}  {XM_BOTHP1 $w_min VDD BOTHB CMP}
-    {XM_PGN4 $w_stack VSS PG3 READY}    {XM_PGP4 $w_min VDD PGB READY}
+    {XM_PGN5 $w_stack VSS PG4 LOWB}     {XM_PGP5 $w_min VDD PGB LOWB}
+    {XM_PGN4 $w_stack PG4 PG3 READY}    {XM_PGP4 $w_min VDD PGB READY}
     {XM_PGN3 $w_stack PG3 PG2 EN}       {XM_PGP3 $w_min VDD PGB EN}
     {XM_PGN2 $w_stack PG2 PG1 OK}       {XM_PGP2 $w_min VDD PGB OK}
     {XM_PGN1 $w_stack PG1 PGB CMP}      {XM_PGP1 $w_min VDD PGB CMP}
     {XM_PGIN $w_stack VSS PG PGB}       {XM_PGIP $w_pgip VDD PG PGB}
-    {XM_RSTN3 $w_stack VSS RST2 EN}     {XM_RSTP3 $w_min VDD RSTB EN}
+    {XM_PGCLR $w_stack PG VSS LOW}      {}
+    {XM_RSTN4 $w_stack VSS RST3 LOWB}   {XM_RSTP4 $w_min VDD RSTB LOWB}
+    {XM_RSTN3 $w_stack RST3 RST2 EN}    {XM_RSTP3 $w_min VDD RSTB EN}
     {XM_RSTN2 $w_stack RST2 RST1 OK}    {XM_RSTP2 $w_min VDD RSTB OK}
     {XM_RSTN1 $w_stack RST1 RSTB RDY}   {XM_RSTP1 $w_min VDD RSTB RDY}
     {XM_RSTIN $w_rstin VSS RST_N RSTB}  {XM_RSTIP $w_rstip VDD RST_N RSTB}
+    {XM_RSTCLR $w_clear RST_N VSS LOW}  {}
     {XM_OKN2 $w_min VSS OKN EN}         {XM_OKP2 $w_min VDD OKB EN}
     {XM_OKN1 $w_min OKN OKB X}          {XM_OKP1 $w_min VDD OKB X}
     {XM_OKIN $w_min VSS OK OKB}         {XM_OKIP $w_okip VDD OK OKB}
+    {XM_LOWN $w_min VSS LOW LOWB}       {XM_LOWP $w_min VDD LOW LOWB $pfet_lvt $l_low}
+    {XM_XCLR $w_min X VSS LOW}          {}
 }]
 
 # place the logic at a common pitch, NMOS under PMOS
@@ -122,8 +133,11 @@ foreach {n p} $columns {
     set cx [expr {$column_x0 + $pitch * $index}]
     foreach spec [list $n $p] model [list $nfet $pfet] {
         if {$spec eq ""} continue
-        lassign $spec name w left right gate
-        place $name $model $w $l_logic $cx
+        lassign $spec name w left right gate own_model l
+        if {$own_model ne ""} {set model $own_model}
+        if {$l eq ""} {set l $l_logic}
+        if {[string match *pfet* $model] && ![info exists pmos_x0]} {set pmos_x0 $cx}
+        place $name $model $w $l $cx
         dict lappend gates $gate $name
         dict lappend pins $left [list $name d]
         dict lappend pins $right [list $name s]
@@ -145,7 +159,7 @@ dict lappend gates VBN XM_SINK1 XM_SINK2
 dict lappend gates VBP XM_TAIL
 
 # place the replica chain in the TAIL well, clear of the VDD well
-set vdd_well_x0 [expr {$column_x0 + $pitch - [span $pfet $w_min $l_logic] / 2.0 - 0.2}]
+set vdd_well_x0 [expr {$pmos_x0 - [span $pfet $w_min $l_logic] / 2.0 - 0.2}]
 set vdd_well_x1 [expr {$x_sink1 + [span $pfet $w_bias $l_bias] / 2.0 + 0.2}]
 set tail_well_x0 [expr {$vdd_well_x1 + 1.4}]
 set half [expr {[span $pfet $w_min $l_logic] / 2.0}]
@@ -164,11 +178,11 @@ set tail_well_x1 [expr {$x - 0.3}]
 
 # put each riser in the gap right of the column that drives it
 set riser [dict create X [expr {$x_leak + 0.9}]]
-foreach {net column} {FILT 0 FILTB 2 READY 3 BOTH 4 BOTHB 6 PGB 10 PG 11 RSTB 14 RST_N 15 OKB 17 OK 18} {
+foreach {net column} {FILT 0 FILTB 3 READY 4 BOTH 5 BOTHB 7 PGB 12 PG 13 RSTB 18 RST_N 19 OKB 22 OK 23 LOW 24} {
     dict set riser $net [expr {$column_x0 + $pitch * ($column - 0.5)}]
 }
 set gate_line [dict create FILT B FILTB D READY D BOTHB C OK A CMP B EN C \
-    PGB B RSTB B RDY D X B OKB C VBN B VBP D VREF D]
+    PGB B RSTB B RDY D X B OKB C VBN B VBP D VREF D LOW E LOWB F]
 
 # wire each gate to its line, and each line out to its riser
 set stops [dict create]
@@ -297,6 +311,7 @@ label_at VREF metal2 [pin_x XM_REP2 g] $line(D)
 label_at CMP metal2 [pin_x XM_PGN1 g] $line(B)
 label_at RDY metal2 [pin_x XM_RSTN1 g] $line(D)
 label_at OK metal2 [pin_x XM_PGN2 g] $line(A)
+label_at LOWB metal2 [pin_x XM_RSTN4 g] $line(F)
 label_at PG metal3 [dict get $riser PG] [expr {($y_nout + $y_pout) / 2.0}]
 label_at RST_N metal3 [dict get $riser RST_N] [expr {($y_nout + $y_pout) / 2.0}]
 

@@ -2,10 +2,10 @@
 
 `include "disciplines.vams"
 
-module bor(VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG);
-    inout VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG;
-    electrical VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG;
-    electrical decision, starved, ready;
+module bor(VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG, POR_N);
+    inout VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG, POR_N;
+    electrical VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG, POR_N;
+    electrical decision, starved, ready, supply;
 
     // divider
     parameter real k = 0.2475 from (0:1);
@@ -24,12 +24,18 @@ module bor(VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG);
     parameter real tready = 5.8e-6 from (0:inf);
     parameter real tclear = 20e-9 from (0:inf);
 
+    // supply monitor
+    parameter real vpor = 1.3 from (0:inf);
+    parameter real vporhyst = 0.04 from [0:inf);
+    parameter real taupor = 50e-9 from (0:inf);
+    parameter real iqpor = 50e-9 from [0:inf);
+
     // pins
     parameter real iq = 1.8e-6 from [0:inf);
     parameter real vlogic = 20e-3 from (0:inf);
     parameter real rout = 1e3 from (0:inf);
 
-    real vdd, en, code, ratio, vtap, vin, x, y, both, settle, cmp, ok, pg;
+    real vdd, en, code, ratio, vtap, vin, x, y, z, por, both, settle, cmp, ok, pg;
 
     analog function real high;
         input v, threshold, span;
@@ -59,9 +65,16 @@ module bor(VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG);
         I(starved) <+ V(starved) - tanh((vdd - vok + vokhyst / 2 + y * vokhyst / 2) / vsharp);
         I(starved) <+ ddt(tauok * V(starved));
 
+        // monitor rises at vpor and falls vporhyst lower, with or without EN
+        z = V(supply);
+        I(supply) <+ V(supply) - tanh((vdd - vpor + vporhyst / 2 + z * vporhyst / 2) / vsharp);
+        I(supply) <+ ddt(taupor * V(supply));
+        por = 0.5 * (1 + z);
+
         // release filter: charges over tready while CMP and OK are high, empties in tclear
+        // A low monitor empties the detector, so OK falls with it.
         cmp = 0.5 * (1 + x);
-        ok = 0.5 * (1 + y) * en;
+        ok = 0.5 * (1 + y) * en * por;
         both = cmp * ok;
         settle = tclear + (tready - tclear) * both;
         I(ready) <+ (V(ready) - both) / settle;
@@ -72,6 +85,7 @@ module bor(VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG);
         I(CMP, VSS) <+ (V(CMP, VSS) - vdd * cmp * en) / rout;
         I(OK, VSS) <+ (V(OK, VSS) - vdd * ok) / rout;
         I(PG, VSS) <+ (V(PG, VSS) - vdd * pg) / rout;
-        I(VDD, VSS) <+ iq * en;
+        I(POR_N, VSS) <+ (V(POR_N, VSS) - vdd * por) / rout;
+        I(VDD, VSS) <+ iq * en + iqpor;
     end
 endmodule

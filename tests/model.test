@@ -76,6 +76,20 @@ test delay-start {an output that was not high before the step fails} -body {
     delay_param {high_before 0.2 t_input 40e-6 t_output 42e-6}
 } -returnCodes error -match glob -result {*not high*}
 
+# monitor
+test monitor-known {rising threshold and hysteresis from the two thresholds} -body {
+    set params [monitor_params {por_rise_v 1.312 por_fall_v 1.268}]
+    list [near [dict get $params vpor] 1.312 1e-9] [near [dict get $params vporhyst] 0.044 1e-9]
+} -result {1 1}
+
+test monitor-swapped {a falling threshold above the rising one fails} -body {
+    monitor_params {por_rise_v 1.268 por_fall_v 1.312}
+} -returnCodes error -match glob -result {*not above*}
+
+test monitor-missing {a threshold that was not found fails} -body {
+    monitor_params {por_rise_v 0 por_fall_v 1.268}
+} -returnCodes error -match glob -result {*no threshold*}
+
 # trip error
 test error-sign {model less transistors, in mV} -body {
     list [format %.3f [trip_error 1.6003 1.6011]] [format %.3f [trip_error 1.6011 1.6003]]

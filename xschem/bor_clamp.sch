@@ -12,6 +12,7 @@ C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=VBN}
 C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=VREF}
 C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=CMP}
 C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=RDY}
+C {devices/ipin.sym} -400 -380 0 0 {name=p12 lab=LOWB}
 C {devices/opin.sym} -400 -440 0 0 {name=p9 lab=OK}
 C {devices/opin.sym} -400 -420 0 0 {name=p10 lab=PG}
 C {devices/opin.sym} -400 -400 0 0 {name=p11 lab=RST_N}
@@ -94,17 +95,17 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1020 520 0 0 {name=M_PGN1 W=0.65 L=0.35 body=VSS
 C {devices/lab_pin.sym} 1040 490 0 1 {name=l46 lab=PGB}
 C {devices/lab_pin.sym} 1000 520 0 0 {name=l47 lab=CMP}
 C {devices/lab_pin.sym} 1040 550 0 1 {name=l48 lab=PG1}
-T {NAND3 stack, L=0.35} 1000 565 0 0 0.15 0.15 {}
+T {NAND4 stack, L=0.35} 1000 565 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1360 520 0 0 {name=M_PGN2 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 490 0 1 {name=l49 lab=PG1}
 C {devices/lab_pin.sym} 1340 520 0 0 {name=l50 lab=OK}
 C {devices/lab_pin.sym} 1380 550 0 1 {name=l51 lab=PG2}
-T {NAND3 stack, L=0.35} 1340 565 0 0 0.15 0.15 {}
+T {NAND4 stack, L=0.35} 1340 565 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1700 520 0 0 {name=M_PGN3 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 490 0 1 {name=l52 lab=PG2}
 C {devices/lab_pin.sym} 1680 520 0 0 {name=l53 lab=EN}
 C {devices/lab_pin.sym} 1720 550 0 1 {name=l54 lab=PG3}
-T {NAND3 stack, L=0.35} 1680 565 0 0 0.15 0.15 {}
+T {NAND4 stack, L=0.35} 1680 565 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 780 0 0 {name=M_PGP1 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l55 lab=PGB}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l56 lab=CMP}
@@ -134,17 +135,17 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1700 780 0 0 {name=M_RSTN1 W=0.65 L=0.35 body=VS
 C {devices/lab_pin.sym} 1720 750 0 1 {name=l70 lab=RSTB}
 C {devices/lab_pin.sym} 1680 780 0 0 {name=l71 lab=RDY}
 C {devices/lab_pin.sym} 1720 810 0 1 {name=l72 lab=RST1}
-T {NAND3 stack, L=0.35} 1680 825 0 0 0.15 0.15 {}
+T {NAND4 stack, L=0.35} 1680 825 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 0 1040 0 0 {name=M_RSTN2 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l73 lab=RST1}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l74 lab=OK}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l75 lab=RST2}
-T {NAND3 stack, L=0.35} -20 1085 0 0 0.15 0.15 {}
+T {NAND4 stack, L=0.35} -20 1085 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 340 1040 0 0 {name=M_RSTN3 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1010 0 1 {name=l76 lab=RST2}
 C {devices/lab_pin.sym} 320 1040 0 0 {name=l77 lab=EN}
-C {devices/lab_pin.sym} 360 1070 0 1 {name=l78 lab=VSS}
-T {NAND3 stack, L=0.35} 320 1085 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 360 1070 0 1 {name=l78 lab=RST3}
+T {NAND4 stack, L=0.35} 320 1085 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 680 1040 0 0 {name=M_RSTP1 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1070 0 1 {name=l79 lab=RSTB}
 C {devices/lab_pin.sym} 660 1040 0 0 {name=l80 lab=RDY}
@@ -174,8 +175,8 @@ T {wake filter: PG waits until CMP and OK have held high for about 4 us} -20 144
 C {sky130_fd_pr/nfet3_01v8.sym} 0 1560 0 0 {name=M_PGN4 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l301 lab=PG3}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l302 lab=READY}
-C {devices/lab_pin.sym} 20 1590 0 1 {name=l303 lab=VSS}
-T {NAND4 stack, L=0.35} -20 1605 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l303 lab=PG4}
+T {NAND5 stack, L=0.35} -20 1605 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 340 1560 0 0 {name=M_PGP4 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1530 0 1 {name=l304 lab=VDD}
 C {devices/lab_pin.sym} 320 1560 0 0 {name=l305 lab=READY}
@@ -320,3 +321,54 @@ C {devices/lab_pin.sym} 1720 2830 0 1 {name=l522 lab=FILT15}
 C {devices/lab_pin.sym} 1700 2860 0 0 {name=l523 lab=VSS}
 C {devices/lab_pin.sym} 1720 2890 0 1 {name=l524 lab=FILT}
 T {0.35/180, 1 of 16: 2.9 MOhm in all} 1680 2905 0 0 0.15 0.15 {}
+T {supply monitor: LOWB low holds RST_N and PG low and empties FILT and X} -20 3080 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 3200 0 0 {name=M_LOWP W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l901 lab=LOWB}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l902 lab=LOW}
+T {LVT: LOW reaches VDD at 0.6 V} -20 3245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 3200 0 0 {name=M_LOWN W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 3170 0 1 {name=l903 lab=LOW}
+C {devices/lab_pin.sym} 320 3200 0 0 {name=l904 lab=LOWB}
+C {devices/lab_pin.sym} 360 3230 0 1 {name=l905 lab=VSS}
+T {L=0.35: low leakage at 125 C} 320 3245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 3200 0 0 {name=M_FILTCLR W=1 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 3170 0 1 {name=l906 lab=FILT}
+C {devices/lab_pin.sym} 660 3200 0 0 {name=l907 lab=LOW}
+C {devices/lab_pin.sym} 700 3230 0 1 {name=l908 lab=VSS}
+T {empties the 2 pF in 0.2 us at 0.8 V} 660 3245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1020 3200 0 0 {name=M_XCLR W=0.42 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 3170 0 1 {name=l909 lab=X}
+C {devices/lab_pin.sym} 1000 3200 0 0 {name=l910 lab=LOW}
+C {devices/lab_pin.sym} 1040 3230 0 1 {name=l911 lab=VSS}
+T {X holds only wiring} 1000 3245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1360 3200 0 0 {name=M_RSTCLR W=1 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 3170 0 1 {name=l912 lab=RST_N}
+C {devices/lab_pin.sym} 1340 3200 0 0 {name=l913 lab=LOW}
+C {devices/lab_pin.sym} 1380 3230 0 1 {name=l914 lab=VSS}
+T {beats M_RSTIP below its threshold} 1340 3245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 3200 0 0 {name=M_RSTN4 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 3170 0 1 {name=l915 lab=RST3}
+C {devices/lab_pin.sym} 1680 3200 0 0 {name=l916 lab=LOWB}
+C {devices/lab_pin.sym} 1720 3230 0 1 {name=l917 lab=VSS}
+T {NAND4 stack, L=0.35} 1680 3245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 3460 0 0 {name=M_RSTP4 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l918 lab=VDD}
+C {devices/lab_pin.sym} -20 3460 0 0 {name=l919 lab=LOWB}
+C {devices/lab_pin.sym} 20 3490 0 1 {name=l920 lab=RSTB}
+T {L=0.35: low leakage at 125 C} -20 3505 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 3460 0 0 {name=M_PGCLR W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 3430 0 1 {name=l921 lab=PG}
+C {devices/lab_pin.sym} 320 3460 0 0 {name=l922 lab=LOW}
+C {devices/lab_pin.sym} 360 3490 0 1 {name=l923 lab=VSS}
+T {clears the flops with no bias} 320 3505 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 3460 0 0 {name=M_PGN5 W=0.65 L=0.35 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 3430 0 1 {name=l924 lab=PG4}
+C {devices/lab_pin.sym} 660 3460 0 0 {name=l925 lab=LOWB}
+C {devices/lab_pin.sym} 700 3490 0 1 {name=l926 lab=VSS}
+T {NAND5 stack, L=0.35} 660 3505 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1020 3460 0 0 {name=M_PGP5 W=0.42 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 3430 0 1 {name=l927 lab=VDD}
+C {devices/lab_pin.sym} 1000 3460 0 0 {name=l928 lab=LOWB}
+C {devices/lab_pin.sym} 1040 3490 0 1 {name=l929 lab=PGB}
+T {L=0.35: low leakage at 125 C} 1000 3505 0 0 0.15 0.15 {}

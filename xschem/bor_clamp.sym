@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 160 120 160 {}
-L 4 -120 -20 -120 160 {}
-L 4 120 -20 120 160 {}
+L 4 -120 180 120 180 {}
+L 4 -120 -20 -120 180 {}
+L 4 120 -20 120 180 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=VDD dir=inout pinnumber=1}
 L 4 -140 0 -120 0 {}
 T {VDD} -115 -4 0 0 0.2 0.2 {}
@@ -35,6 +35,9 @@ T {CMP} -115 116 0 0 0.2 0.2 {}
 B 5 -142.5 137.5 -137.5 142.5 {name=RDY dir=in pinnumber=8}
 L 4 -140 140 -120 140 {}
 T {RDY} -115 136 0 0 0.2 0.2 {}
+B 5 -142.5 157.5 -137.5 162.5 {name=LOWB dir=in pinnumber=12}
+L 4 -140 160 -120 160 {}
+T {LOWB} -115 156 0 0 0.2 0.2 {}
 B 5 137.5 -2.5 142.5 2.5 {name=OK dir=out pinnumber=9}
 L 4 120 0 140 0 {}
 T {OK} 115 -4 0 1 0.2 0.2 {}
@@ -44,5 +47,5 @@ T {PG} 115 16 0 1 0.2 0.2 {}
 B 5 137.5 37.5 142.5 42.5 {name=RST_N dir=out pinnumber=11}
 L 4 120 40 140 40 {}
 T {RST_N} 115 36 0 1 0.2 0.2 {}
-T {@symname} -40 165 0 0 0.2 0.2 {}
+T {@symname} -40 185 0 0 0.2 0.2 {}
 T {@name} -40 -35 0 0 0.2 0.2 {}

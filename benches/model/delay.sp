@@ -4,7 +4,7 @@ model: decision delay of the core at the input
 * core under test, biased by the macro's reference and loaded by the clamp
 xbias vdd 0 en vbp vbn bor_bias
 xcore vdd 0 en inp inn vbp out bor_cmp
-xclamp vdd 0 en vbp vbn inn out 0 ok pg rst_n bor_clamp
+xclamp vdd 0 en vbp vbn inn out 0 vdd ok pg rst_n bor_clamp
 
 vdd vdd 0 {vdd}
 ven en_s 0 pwl(0 0 1u 0 1.02u {vdd})

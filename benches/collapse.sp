@@ -1,0 +1,120 @@
+collapse: supply collapse and return at 1 V/us
+.include spice/bor_top.spice
+.include benches/fixture.spice
+.param en_at=5u en_off=1 vref_v=0.4 clk_at=2u
+.param floor_v=0 rest=1u
+.param t_fall=180u t_bottom={t_fall + (vdd - floor_v)/1meg}
+.param t_top={t_bottom + rest + (vdd - floor_v)/1meg} t_end={t_top + 180u}
+
+* release reset at the corner supply, fall to floor_v, rest, return and hold for the next release
+* ngspice reads floor as its function, so the bottom is floor_v.
+vdd vdd 0 pwl(0 {vdd} {t_fall} {vdd} {t_bottom} {floor_v} {t_bottom + rest} {floor_v} {t_top} {vdd} {t_end} {vdd})
+.tran 20n {t_end}
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(rst_n) v(por_n) v(xdut.cmp) v(xdut.ok)
+run
+let level = v(vdd)[0]
+let lowest = vecmin(v(vdd))
+let t_fall = 180u
+let t_bottom = t_fall + (level - lowest)/1e6
+
+* check reset released before the fall
+let rst_ratio = v(rst_n)/(v(vdd) + 1u)
+let t_check = t_fall - 1u
+let released = 0
+meas tran released find rst_ratio at=$&t_check
+
+* find VDD where RST_N and POR_N first fall below 10 % of VDD on the way down
+let rst_low = v(rst_n) - 0.1*v(vdd)
+let por_low = v(por_n) - 0.1*v(vdd)
+let t_rst_low = 0
+let t_por_low = 0
+meas tran t_rst_low when rst_low=0 fall=1 td=$&t_fall to=$&t_bottom
+meas tran t_por_low when por_low=0 fall=1 td=$&t_fall to=$&t_bottom
+let assert_v = level - (t_rst_low - t_fall)*1e6
+let por_low_v = level - (t_por_low - t_fall)*1e6
+if t_rst_low = 0 or assert_v < 0
+  let assert_v = 0
+end
+if t_por_low = 0 or por_low_v < 0
+  let por_low_v = 0
+end
+
+* flag RST_N below 10 % of VDD at any point from the fall on
+let below = v(rst_n) lt 0.1*v(vdd)
+let after_fall = time ge t_fall
+let asserted = vecmax(below*after_fall)
+
+* open the return window at the bottom, or where VDD is back at 0.8 V
+let t_from = t_bottom
+if lowest < 0.8
+  meas tran t_from when v(vdd)=0.8 rise=1 td=$&t_bottom
+end
+
+* take the last of the CMP, OK and POR_N rises in that window as the release reference
+* Rises are taken from 0.8 V on only, because near 0 V the sign of each signal less VDD/2
+* flips on numerical noise. A CMP that never fell leaves OK or POR_N as the reference.
+let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)
+let ok_mid = v(xdut.ok) - 0.5*v(vdd)
+let por_mid = v(por_n) - 0.5*v(vdd)
+let t_cmp_rise = 0
+let t_ok_rise = 0
+let t_por_rise = 0
+meas tran t_cmp_rise when cmp_mid=0 rise=last td=$&t_from
+meas tran t_ok_rise when ok_mid=0 rise=last td=$&t_from
+meas tran t_por_rise when por_mid=0 rise=last td=$&t_from
+let t_release = t_cmp_rise
+if t_ok_rise > t_release
+  let t_release = t_ok_rise
+end
+if t_por_rise > t_release
+  let t_release = t_por_rise
+end
+
+* find the highest RST_N/VDD on the return up to the reference
+let return_frac = 1
+if t_release > 0
+  let return_max = 1
+  meas tran return_max max rst_ratio from=$&t_from to=$&t_release
+  let return_frac = return_max
+end
+if return_frac < 0
+  let return_frac = 0
+end
+
+* count clock rising edges at 10 % of VDD from the reference to RST_N rising
+let rst_mid = v(rst_n) - 0.5*v(vdd)
+let t_rst_rise = 0
+if t_release > 0
+  meas tran t_rst_rise when rst_mid=0 rise=1 td=$&t_release
+end
+let clock_high = v(clk) gt 0.1*v(vdd)
+let points = length(clock_high)
+let rising = (clock_high[1,points-1] - clock_high[0,points-2]) gt 0
+let after_release = time[1,points-1] gt t_release
+let before_rst = time[1,points-1] lt t_rst_rise
+let release_edges = mean(rising*after_release*before_rst)*(points-1)
+if t_release = 0 or t_rst_rise <= t_release
+  let release_edges = 0
+end
+
+* print failing figures when reset was not released before the fall
+if released < 0.9
+  let assert_v = 0
+  let return_frac = 1
+  let release_edges = 0
+  let asserted = 0
+end
+echo "released_frac = $&released"
+echo "assert_v = $&assert_v"
+echo "asserted = $&asserted"
+echo "return_frac = $&return_frac"
+echo "release_edges = $&release_edges"
+echo "por_low_v = $&por_low_v"
+
+* write the waveform for the datasheet
+wrdata collapse_wave.txt v(vdd) v(xdut.cmp) v(por_n) v(rst_n)
+.endc
+.end

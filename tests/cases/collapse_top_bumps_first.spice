@@ -1,0 +1,20 @@
+* Collapse stub with the larger return bump first
+
+.subckt bor_top VDD VSS EN TRIM2 TRIM1 TRIM0 VREF CLK RST_N POR_N
+
+* CMP low from 1.60 V down to 1.63 V up
+vcmp_share cmp_share VSS pwl(0u 1 180.2u 1 180.201u 0 184.43u 0 184.431u 1)
+bcmp CMP VSS v = v(VDD)*v(cmp_share)
+
+* POR_N low from 1.30 V down to 1.35 V up
+vpor_n_share por_n_share VSS pwl(0u 1 180.5u 1 180.501u 0 184.15u 0 184.151u 1)
+bpor_n POR_N VSS v = v(VDD)*v(por_n_share)
+
+* OK with POR_N
+bok OK VSS v = v(VDD)*v(por_n_share)
+
+* RST_N bumps 0.9 at 0.5 V, 0.4 at 0.9 V and 0.2 at 1.2 V up, 0.45 at 200 us, high at 300 us
+vrst_n_share rst_n_share VSS pwl(0u 1 180.6u 1 180.601u 0 183.3u 0 183.301u 0.9 183.5u 0.9 183.501u 0 183.7u 0 183.701u 0.4 183.8u 0.4 183.801u 0 184u 0 184.001u 0.2 184.1u 0.2 184.101u 0 200u 0 200.001u 0.45 201u 0.45 201.001u 0 300u 0 300.001u 1)
+brst_n RST_N VSS v = v(VDD)*v(rst_n_share)
+
+.ends bor_top

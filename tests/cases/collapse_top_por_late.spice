@@ -1,0 +1,20 @@
+* Collapse stub with POR_N rising after CMP
+
+.subckt bor_top VDD VSS EN TRIM2 TRIM1 TRIM0 VREF CLK RST_N POR_N
+
+* CMP low from 1.60 V down to 1.63 V up
+vcmp_share cmp_share VSS pwl(0u 1 180.2u 1 180.201u 0 184.43u 0 184.431u 1)
+bcmp CMP VSS v = v(VDD)*v(cmp_share)
+
+* POR_N low from 1.30 V down to 200 us
+vpor_n_share por_n_share VSS pwl(0u 1 180.5u 1 180.501u 0 200u 0 200.001u 1)
+bpor_n POR_N VSS v = v(VDD)*v(por_n_share)
+
+* OK with POR_N
+bok OK VSS v = v(VDD)*v(por_n_share)
+
+* RST_N low from 1.20 V down, 0.25 from 1.0 to 1.1 V up, 0.35 at 190 us, high at 300 us
+vrst_n_share rst_n_share VSS pwl(0u 1 180.6u 1 180.601u 0 183.8u 0 183.801u 0.25 183.9u 0.25 183.901u 0 190u 0 190.001u 0.35 191u 0.35 191.001u 0 300u 0 300.001u 1)
+brst_n RST_N VSS v = v(VDD)*v(rst_n_share)
+
+.ends bor_top

@@ -1,0 +1,17 @@
+* Power-up stub whose RST_N never rises
+
+.subckt bor_top VDD VSS EN TRIM2 TRIM1 TRIM0 VREF CLK RST_N POR_N
+
+* CMP high from 1.63 V up to 1.60 V down
+vcmp_share cmp_share VSS pwl(0u 0 1630u 0 1630.001u 1 2200u 1 2200.001u 0)
+bcmp CMP VSS v = v(VDD)*v(cmp_share)
+
+* RST_N 0.25 from 1.0 to 1.1 V up
+vrst_n_share rst_n_share VSS pwl(0u 0 1000u 0 1000.001u 0.25 1100u 0.25 1100.001u 0)
+brst_n RST_N VSS v = v(VDD)*v(rst_n_share)
+
+* POR_N high from 1.30 V up to 1.25 V down
+vpor_n_share por_n_share VSS pwl(0u 0 1300u 0 1300.001u 1 2550u 1 2550.001u 0)
+bpor_n POR_N VSS v = v(VDD)*v(por_n_share)
+
+.ends bor_top

@@ -1,0 +1,13 @@
+* Power-up stub with the ports of the top before POR_N
+
+.subckt bor_top VDD VSS EN TRIM2 TRIM1 TRIM0 VREF CLK RST_N
+
+* CMP high from 1.63 V up to 1.60 V down
+vcmp_share cmp_share VSS pwl(0u 0 1630u 0 1630.001u 1 2200u 1 2200.001u 0)
+bcmp CMP VSS v = v(VDD)*v(cmp_share)
+
+* RST_N high from 1770 us to 1.58 V down
+vrst_n_share rst_n_share VSS pwl(0u 0 1770u 0 1770.001u 1 2220u 1 2220.001u 0)
+brst_n RST_N VSS v = v(VDD)*v(rst_n_share)
+
+.ends bor_top
