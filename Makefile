@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bor_div bor_bias bor_cmp bor_clamp bor_por
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/bor_seq.spice
-DRAWN := bor_cmp bor_bias bor_clamp
+DRAWN := bor_cmp bor_bias bor_clamp bor_por
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= brownout
 CORNER ?= tt
@@ -52,6 +52,8 @@ curves: views layout
 	signoff sim signoff/bor.toml trip --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,27,85,125 --out $(CURVES)/trip
 	signoff sim signoff/bor.toml trim --corner tt,ss_cold,ff_hot --out $(CURVES)/trim
 	signoff sim signoff/bor.toml brownout --corner tt --out $(CURVES)/brownout
+	signoff sim signoff/bor.toml collapse --corner tt --at floor_v=0 --at rest=1u --out $(CURVES)/collapse
+	signoff sim signoff/bor.toml collapse --corner tt --at floor_v=1.5 --at rest=0.3u,1u,3u --out $(CURVES)/dips
 	signoff sim signoff/bor.toml wake --corner tt --out $(CURVES)/wake
 	signoff sim signoff/bor.toml idd --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.9,1.98 --out $(CURVES)/idd
 	python3 scripts/curves.py $(CURVES) doc

@@ -13,7 +13,7 @@ vdd vdd 0 pwl(0 {vdd} {t_fall} {vdd} {t_bottom} {floor_v} {t_bottom + rest} {flo
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(rst_n) v(por_n) v(xdut.cmp) v(xdut.ok)
+save v(vdd) v(clk) v(rst_n) v(por_n) v(xdut.cmp) v(xdut.ok) v(xdut.pg)
 run
 let level = v(vdd)[0]
 let lowest = vecmin(v(vdd))
@@ -85,15 +85,24 @@ if return_frac < 0
 end
 
 * count clock rising edges at 10 % of VDD from the reference to RST_N rising
+* The count starts at PG's rise where that comes later, because an edge inside the wake filter's
+* 4 us reaches no flop, and where the edges fall against the filter depends on the clock's phase.
 let rst_mid = v(rst_n) - 0.5*v(vdd)
+let pg_mid = v(xdut.pg) - 0.5*v(vdd)
 let t_rst_rise = 0
+let t_pg_rise = 0
 if t_release > 0
   meas tran t_rst_rise when rst_mid=0 rise=1 td=$&t_release
+  meas tran t_pg_rise when pg_mid=0 rise=last td=$&t_from
+end
+let t_count = t_release
+if t_pg_rise > t_count and t_pg_rise < t_rst_rise
+  let t_count = t_pg_rise
 end
 let clock_high = v(clk) gt 0.1*v(vdd)
 let points = length(clock_high)
 let rising = (clock_high[1,points-1] - clock_high[0,points-2]) gt 0
-let after_release = time[1,points-1] gt t_release
+let after_release = time[1,points-1] gt t_count
 let before_rst = time[1,points-1] lt t_rst_rise
 let release_edges = mean(rising*after_release*before_rst)*(points-1)
 if t_release = 0 or t_rst_rise <= t_release

@@ -19,27 +19,9 @@ set w_cap 32;       set l_cap 32
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
-set res sky130_fd_pr__res_high_po_0p35
 
 source [file join [file dirname [info script]] draw.tcl]
 start_cell bor_clamp
-
-# Place a resistor from the generator turned on its side, lower left at (x, y), and return its length.
-proc resistor {name l x y} {
-    set p [sky130::${::res}_defaults]
-    dict set p l $l
-    dict set p guard 0
-    # Start each copy elsewhere, so that Magic does not drop one rotated onto another.
-    box values 0 [expr {-300 - 30 * $y}]um 0 [expr {-300 - 30 * $y}]um
-    magic::gencell sky130::$::res $name {*}$p
-    select cell $name
-    rotate 90
-    findbox
-    set length [magic::i2u [box width]]
-    move to ${x}um ${y}um
-    select clear
-    return $length
-}
 
 # Place a transistor of the NMOS row (top edges aligned) or the PMOS row (bottom edges aligned).
 proc place {name model w l cx} {
@@ -51,14 +33,6 @@ proc place {name model w l cx} {
         set side($name) bottom
         device $name $model $w $l $cx [expr {$::y_pbot + $w / 2.0}] bottom
     }
-}
-
-# Join a right pin to the next device's left pin with metal1 at height y.
-proc link {left right y} {
-    sd $left s $y 0
-    sd $right d $y 0
-    rect metal1 [expr {[pin_x $left s] - 0.145}] [expr {$y - 0.145}] \
-        [expr {[pin_x $right d] + 0.145}] [expr {$y + 0.145}]
 }
 
 # set the rows and lines (y, um)

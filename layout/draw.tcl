@@ -158,6 +158,14 @@ proc tie {name side {pin s}} {
     sd $name $pin $bar 0
 }
 
+# Join a right pin to the next device's left pin with metal1 at height y.
+proc link {left right y} {
+    sd $left s $y 0
+    sd $right d $y 0
+    rect metal1 [expr {[pin_x $left s] - 0.145}] [expr {$y - 0.145}] \
+        [expr {[pin_x $right d] + 0.145}] [expr {$y + 0.145}]
+}
+
 # Place a row left to right; align is centre, bottom or top of the diffusion.
 proc row {units x0 y gap align} {
     set x $x0
@@ -184,6 +192,24 @@ proc share {w n} {
     set units [lrepeat [expr {$n - 1}] $unit]
     lappend units [expr {round(($w - ($n - 1) * $unit) * 100.0) / 100.0}]
     return $units
+}
+
+# Place a high-resistance poly resistor turned on its side, lower left at (x, y), and return its length.
+proc resistor {name l x y} {
+    set model sky130_fd_pr__res_high_po_0p35
+    set p [sky130::${model}_defaults]
+    dict set p l $l
+    dict set p guard 0
+    # Start each copy elsewhere, so that Magic does not drop one rotated onto another.
+    box values 0 [expr {-300 - 30 * $y}]um 0 [expr {-300 - 30 * $y}]um
+    magic::gencell sky130::$model $name {*}$p
+    select cell $name
+    rotate 90
+    findbox
+    set length [magic::i2u [box width]]
+    move to ${x}um ${y}um
+    select clear
+    return $length
 }
 
 # Place a MIM cap from the generator with its outline's lower left, or its centre, at (x, y).

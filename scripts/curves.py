@@ -118,6 +118,24 @@ def brownout_curve(source, out):
     save(fig, out / "brownout.png")
 
 
+def collapse_curve(source, out):
+    folder = source / "collapse" / "spec" / "collapse"
+    found = sorted(run for run in folder.iterdir() if run.name.startswith("tt")) if folder.is_dir() else []
+    if not found:
+        raise SystemExit(f"curves: no tt run of collapse in {folder}")
+    time, (vdd, cmp, por_n, rst_n) = waveform(found[0] / "collapse_wave.txt", 4)
+    start = next(index for index, value in enumerate(time) if value >= 175)
+    stop = next((index for index, value in enumerate(time) if value >= 200), len(time))
+    fig, axes = plt.subplots(4, 1, figsize=(6.0, 4.5), dpi=100, sharex=True)
+    for axis, trace, name in zip(axes, (vdd, cmp, por_n, rst_n), ("VDD", "CMP", "POR_N", "RST_N")):
+        axis.plot(time[start:stop], trace[start:stop], linewidth=1)
+        axis.set_ylabel(f"{name} (V)", fontsize=8)
+        axis.grid(True, color="#dddddd")
+        axis.set_ylim(-0.1, 1.9)
+    axes[-1].set_xlabel("time (µs), VDD 1.8 V to 0 V and back at 1 V/µs, 1 µs at 0 V")
+    save(fig, out / "collapse.png")
+
+
 def wake_curve(source, out):
     run = next(run for corner, vdd, _, run in runs(source / "wake", "wake") if corner == "tt" and vdd == 1.71)
     time, (cmp, pg, rst_n, reference) = waveform(run / "wake_wave.txt", 4)
@@ -169,6 +187,7 @@ def main():
     trip_curve(source, out)
     trim_curve(source, out)
     brownout_curve(source, out)
+    collapse_curve(source, out)
     wake_curve(source, out)
     idd_curve(source, out)
 

@@ -52,6 +52,10 @@ tcltest::test por-late {POR_N rising after CMP moves the reference to POR_N} -bo
     collapse collapse_top_por_late.spice
 } -result {{} 1.00 1.20 1 0.350 3 1.30}
 
+tcltest::test pg-late {an edge before PG rises reaches no flop and is not counted} -body {
+    collapse collapse_top_pg_late.spice
+} -result {{} 1.00 1.20 1 0.300 3 1.30}
+
 tcltest::test ok-late {OK rising after CMP and POR_N moves the reference to OK} -body {
     collapse collapse_top_ok_late.spice
 } -result {{} 1.00 1.20 1 0.350 3 1.30}

@@ -50,6 +50,40 @@ proc stub_deck::copy {deck top params folder} {
     return $path
 }
 
+# Copy a block deck, which lists its cells by name, with the stub cells ahead of its first line.
+proc stub_deck::copy_block {deck stub params folder} {
+    variable root
+    variable cases
+    set file [open [file join $root $deck]]
+    set text [read $file]
+    close $file
+    if {[regexp -line {^\.include\s+spice/bor_top\.spice\s*$} $text]} {
+        error "$deck includes the top level, so it is no block deck"
+    }
+    if {![regexp -line {^set num_threads=1$} $text]} {
+        error "$deck does not set num_threads=1"
+    }
+
+    set lines [split $text \n]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^\.end\s*$} $line]} {
+            lappend body $line
+        }
+    }
+    set lines [list [lindex $lines 0] ".include [file join $cases $stub]" \
+        ".include [file join $cases hd_buf_4_stub.spice]" {*}$body ".param vdd=1.8"]
+    foreach {name value} $params {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines .end
+    set path [file join $folder [file rootname [file tail $deck]]_stub.sp]
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+    return $path
+}
+
 # Names that the bench's entry in signoff/bor.toml lets fail
 proc stub_deck::may_fail {bench} {
     variable root
@@ -64,10 +98,15 @@ proc stub_deck::may_fail {bench} {
 }
 
 # Run the deck in a folder of its own and read what signoff would read
-proc stub_deck::run {deck top {params {}}} {
+# A block deck (kind block) gets stub cells instead of a stub top.
+proc stub_deck::run {deck top {params {}} {kind top}} {
     set name [file rootname [file tail $deck]]
     set folder [tcltest::makeDirectory ${name}_[file rootname $top]]
-    set path [copy $deck $top $params $folder]
+    if {$kind eq "block"} {
+        set path [copy_block $deck $top $params $folder]
+    } else {
+        set path [copy $deck $top $params $folder]
+    }
     puts "  ngspice $name on $top $params"
     set here [pwd]
     cd $folder

@@ -17,4 +17,7 @@ bok OK VSS v = v(VDD)*v(por_n_share)
 vrst_n_share rst_n_share VSS pwl(0u 1 180.6u 1 180.601u 0 183.3u 0 183.301u 0.9 183.5u 0.9 183.501u 0 183.7u 0 183.701u 0.2 183.8u 0.2 183.801u 0 184u 0 184.001u 0.4 184.1u 0.4 184.101u 0 200u 0 200.001u 0.45 201u 0.45 201.001u 0 300u 0 300.001u 1)
 brst_n RST_N VSS v = v(VDD)*v(rst_n_share)
 
+* PG low throughout
+bpg PG VSS v = 0
+
 .ends bor_top

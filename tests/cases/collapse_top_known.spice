@@ -17,4 +17,7 @@ bok OK VSS v = v(VDD)*v(por_n_share)
 vrst_n_share rst_n_share VSS pwl(0u 1 180.6u 1 180.601u 0 183.8u 0 183.801u 0.3 183.9u 0.3 183.901u 0 300u 0 300.001u 1)
 brst_n RST_N VSS v = v(VDD)*v(rst_n_share)
 
+* PG low throughout
+bpg PG VSS v = 0
+
 .ends bor_top

@@ -18,4 +18,7 @@ bok OK VSS v = v(VDD)*v(ok_share)
 vrst_n_share rst_n_share VSS pwl(0u 1 180.6u 1 180.601u 0 183.8u 0 183.801u 0.25 183.9u 0.25 183.901u 0 190u 0 190.001u 0.35 191u 0.35 191.001u 0 300u 0 300.001u 1)
 brst_n RST_N VSS v = v(VDD)*v(rst_n_share)
 
+* PG low throughout
+bpg PG VSS v = 0
+
 .ends bor_top

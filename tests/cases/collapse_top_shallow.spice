@@ -17,4 +17,7 @@ bok OK VSS v = v(VDD)*v(por_n_share)
 vrst_n_share rst_n_share VSS pwl(0u 1 180.3u 1 180.301u 0 190u 0 190.001u 0.2 191u 0.2 191.001u 0 201u 0 201.001u 0.35 201.1u 0.35 201.101u 0 320u 0 320.001u 1)
 brst_n RST_N VSS v = v(VDD)*v(rst_n_share)
 
+* PG low throughout
+bpg PG VSS v = 0
+
 .ends bor_top

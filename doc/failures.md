@@ -232,6 +232,67 @@ held every sample and corner, but its assertion is 1.70 µs against the 1.6 µs 
 leaves room for the locked 2 µs, and it raised the macro's active current at tt from 1.80 to
 2.15 µA. The present sizes stay, and the item stays in `signoff/pending` with these figures.
 
+## Reset released on the return from a supply collapse
+
+Before the supply monitor, the collapse and power-up benches were run at tt on the macro as it
+stood, with bias, core and clamp extracted and a scratch top whose POR_N pin was tied to VDD, so
+that the fixture could load it (`signoff sim signoff/bor.toml collapse --corner tt --at
+floor_v=0,0.9 --at rest=1u,20u` and `signoff sim signoff/bor.toml powerup --corner tt --at
+rate=1k,1meg`, in a scratch clone). On the fall to 0 V, RST_N never went below 10 % of VDD
+(`assert_v` 0, RST_N still 0.40 V at VDD = 0). CMP stayed above VDD/2 all the way down and back,
+so the return had no release reference and printed the failing `return_frac` 1 and
+`release_edges` 0. The waveform showed RST_N above VDD/2 from 0.87 to 1.53 V for 0.66 µs on the
+return after a 20 µs rest, and from 0.81 V until 0.45 µs after VDD was back at 1.8 V after a
+1 µs rest. At floor 0.9 V reset was asserted only on the way back, at VDD 1.13 V (1 µs rest), or
+2 µs into the rest (20 µs rest). The power-ups from a discharged macro were clean (`rst_frac`
+4.0e-5 and 3.6e-3, four edges). The cause is the charge that the collapse leaves on FILT, on the
+detector's node X, in the flops and on CMP, with no bias to clear it. The fix is the supply
+monitor bor_por and its LOWB inputs in the clamp.
+
+## Supply monitor threshold over corners
+
+The monitor must rise at 1.10 to 1.50 V at every corner with under 50 nA, and nothing that sums
+device thresholds holds that window, because each threshold falls by 1 to 2 mV/K and moves with
+process. These attempts were made in scratch decks around the cell alone (DC sweeps of VDD and
+transient ramps with the kit's models, outside the project):
+
+| attempt | circuit | rising threshold | why it was left |
+|---|---|---|---|
+| 1 | PMOS and NMOS diode sums read by an inverter, with leakers, mirrors or NMOS diode dividers (six variants) | spans of 0.4 to 1.3 V over tt, ss, ff, sf and fs at −40 and 125 °C | about −2.4 to −2.8 mV/K, and leakers gate-driven from VDD draw µA |
+| 2 | an LVT PMOS pull-up with its gate on VSS racing an NMOS whose gate sits at VDD less the PMOS-to-LVT threshold step, both near their zero-temperature-coefficient current density | 1.17 to 1.37 V at ss −40 °C, tt and ff 125 °C, 0.95 to 1.56 V at the sf and fs crossings, 33 nA | 7.4 mm of gate at W = 0.42 µm, which is 370 series units at the combined models' 20 µm length limit; long series stacks of off devices also failed the operating point at ss −40 °C |
+| 3 | resistor-limited PMOS diode read by an NMOS (55 units of res_high_po) | 1.17 to 1.71 V | 100 to 170 nA |
+| 4, kept | a β-multiplier of its own sets 4 nA, a regular PMOS diode and an LVT follower shift VDD down by their threshold step (0.47 V, flat with temperature), and two NMOS thresholds read it | 1.18 to 1.39 V at the three corners, 28 nA at tt | sf at 125 °C (0.94 V) and fs at −40 °C (1.64 V) leave the window at the crossings |
+
+Three faults were found and mended while the kept circuit was brought up:
+
+- The reader first had its second threshold as a diode in its source, so its output could not
+  fall below that diode's drop. At ff_hot the next inverter sat at mid-supply and the monitor
+  drew 1.4 µA. An NMOS follower now takes the second threshold off the reader's gate.
+- Short LVT pull-ups that are off in normal operation leaked up to 0.9 µA at ff_hot (the POR_N
+  buffer's 0.84/0.35). They are now L = 4 µm, and ff_hot draws 55 nA.
+- The reader's output is a node of a few nA, and the coupling of the gates after it made the
+  output chatter for 30 µs around the threshold on a 1 V/ms ramp. A Schmitt trigger now reads it.
+
+## Monitor too slow for a fast collapse
+
+A detector of a few nA needs microseconds to move its nodes, and at 1 V/µs VDD falls from the
+threshold to 1.0 V in 0.3 µs. A coupling capacitor from the level shift's node A1 to VDD made A1
+track the rail, but on a power-up from 0 V it also started A1 at VDD and read the rail as good
+at 0.94 V on the return at tt. It was removed. The fast fall is now caught by a 0.8 pF MIM from
+VDD to node D, which a falling rail pulls below VSS until an LVT NMOS conducts. That pull forces
+the reader's output high and turns the reader off, so the static detector is latched in the low
+state. With a 0.42/1 device and 0.45 pF the monitor asserted at 0.96 V at ss_cold, from 1.71 V.
+A 2/1 device, 0.8 pF and 4.4 MΩ assert at 1.19 V there (scratch transient of the cell alone).
+
+## Planted monitor fault masked by the detector
+
+The first planted fault took LOWB off PG and FILT only. The collapse rows still passed at every
+corner, because LOW also empties the detector's node X, so OK falls and clears the flops through
+PG whatever the fault did (`signoff sim signoff/bor.toml collapse --corner tt,ss_cold,ff_hot
+--at floor_v=0,0.9 --at rest=1u,20u` on a patched copy). The fault now also moves M_XCLR's drain
+to VSS, which cuts every path from LOWB to the flops' clear. RST_N's own gate keeps LOWB. On a
+patched copy `collapse_hold` then read 1.01 of VDD at tt (floor 0 V, rest 1 µs).
+
 ## Bench faults
 
 - tailstart printed zero for every run. `reset` drops the save list, so the tail current was
@@ -280,3 +341,12 @@ leaves room for the locked 2 µs, and it raised the macro's active current at tt
 - `make curves` first asked the idd bench for 1.6 V, below the rising trip, where reset is never
   released and the bench prints its failing 1000 µA, so signoff stopped the target. The supply
   list now starts at 1.71 V.
+- The collapse deck first named its bottom `floor`. ngspice reads that as its built-in function,
+  so `{1 - floor}` stopped the deck and `{floor+0}` gave 0. The parameter is `floor_v`.
+- The model bench first failed on the monitor's deck, because the hd buffer that loads POR_N was
+  not in the netlist that signoff gives a command bench. The bench now lists
+  sky130_fd_sc_hd__buf_4 among its cells.
+- The collapse deck first took the later of the CMP and POR_N rises as its release reference.
+  With an ideal stand-in for the monitor, CMP never fell at tt on the collapse to 0 V, and the
+  count read five edges, because the edge fell while OK and the wake filter were still coming up.
+  The reference is now the last of the CMP, OK and POR_N rises.
