@@ -5,9 +5,10 @@ The plan of the macro was reviewed before design work, and the first circuit was
 once it worked. Each finding below gives the failing case worked through, its severity, the fix
 that went into the design, the row or run that covers it, and where it stands now. Rows 1 to 12
 are findings on the plan, 13 comes from a second review of the plan, 14 to 16 are changes that the
-design work made to it, 17 to 27 are findings on the first circuit, and 28 to 31 are changes made
-while those were closed. Figures come from the full run ``signoff run signoff/bor.toml`` of
-2026-12-25, with the comparator core extracted from its layout, unless a row names another run.
+design work made to it, 17 to 27 are findings on the first circuit, 28 to 32 are findings on the
+drawn macro, and 33 to 36 are changes made while the findings on the first circuit were closed.
+Figures come from the full run ``signoff run signoff/bor.toml`` of 2026-12-25, with the comparator
+core extracted from its layout, unless a row names another run.
 Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
 
 .. list-table::
@@ -26,10 +27,10 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        74 % odds.
      - serious
      - Pair 10/5 (50 µm²) a device. The mirrors are now nfet_01v8_lvt 4.8/3 and 9.6/3 and the loads
-       regular pfet_01v8 7.5/3 and 8.45/3 (see rows 24 and 28).
+       regular pfet_01v8 7.5/3 and 8.45/3 (see rows 24 and 33).
      - ``trip_fall_mismatch``
      - Met at tt: 30 samples from 1.561 to 1.631 V, σ 16.3 mV at VDD. The shorter mirrors of
-       row 28 raised σ from 12.2 mV.
+       row 33 raised σ from 12.2 mV.
    * - 2
      - 50 µm² divider units give 2.4 to 2.9 pF of string, 0.8 to 1.5 µs of tap lag at
        1 V/µs, and the drop misses 2 µs at ss_cold.
@@ -89,7 +90,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        trips in by up to 17 %.
      - serious
      - T5, T6 L = 5 µm, loads L = 14 µm, α from the corner runs. The loads are now 7.5/3 and
-       8.45/3 regular-VT, and the mirrors L = 3 µm (rows 24 and 28).
+       8.45/3 regular-VT, and the mirrors L = 3 µm (rows 24 and 33).
      - ``hysteresis`` at ss_cold
      - Met: static hysteresis 23.4 mV at ss_cold and 23 to 25 mV at the cold crossings.
    * - 9
@@ -134,7 +135,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        1.55 V, against its 1.0 µs share.
      - serious
      - Loads 25 µm² at the same W/L and a third tail unit (300 nA). The redesign of row 24
-       replaced these loads, and rows 28 and 30 restored the speed.
+       replaced these loads, and rows 33 and 35 restored the speed.
      - ``assert_delay``, ``trip_fall_mismatch``
      - Met: see row 20.
    * - 15
@@ -158,7 +159,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - serious
      - A glitch filter on PG that needs no bias: CMP and OK must both hold high for about 4 µs
        (2.9 MΩ res_high_po into a 2 pF MIM, emptied at once when either falls). A timer fed from
-       VBP failed first (row 29), and a 0.73 MΩ, 1 pF filter let a 0.63 µs pulse through at fs,
+       VBP failed first (row 34), and a 0.73 MΩ, 1 pF filter let a 0.63 µs pulse through at fs,
        −40 °C and 1.2 V.
      - own row ``wake_low_pg``
      - Met: highest PG/VDD at 1.2 and 1.5 V at most 0.0011 at the three corners and 0.0015 at
@@ -190,12 +191,12 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        at ss_cold from 1.98 V) before the core was drawn.
      - ``assert_delay`` (both supplies)
      - Met on the extracted core: 1.42 µs at ss_cold from 1.98 V, 1.23 µs from 1.71 V. Extraction
-       first took it to 1.91 µs (row 28).
+       first took it to 1.91 µs (row 33).
    * - 21
      - Hysteresis spread at the window's edge: the first circuit's 30 samples at ss_cold spanned
        26.1 to 48.9 mV on the 1 V/ms ramp.
      - moderate
-     - The static hysteresis is re-centred (rows 24 and 28), and the 30-sample runs of the static
+     - The static hysteresis is re-centred (rows 24 and 33), and the 30-sample runs of the static
        hysteresis at the crossings with the widest and the narrowest hysteresis are recorded.
      - recorded runs, ``hysteresis_mismatch`` in the pending list
      - Not met for every sample, because the load pairs' own mismatch sets each trip: 15.9 to
@@ -249,6 +250,52 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - ``idd_active``
      - Met: 1.80 µA at tt.
    * - 28
+     - False release on the return from a collapse: from the corner supply VDD falls at 1 V/µs to
+       0 V, rests and returns at 1 V/µs, and RST_N rises with VDD from about 0.9 to 1.4 V for
+       0.1 to 0.5 µs before a proper four-edge hold. The collapse leaves charge on FILT, on the
+       detector's node X, in the flops and on CMP, and nothing clears it without a bias.
+     - serious
+     - The supply monitor bor_por, which needs no bias, holds LOWB low below its threshold. In
+       the clamp LOW (LOWB inverted by an LVT inverter) empties FILT and X and pulls RST_N and
+       PG low, and LOWB is an input of both output gates.
+     - own rows ``collapse_hold`` and ``collapse_release`` at floors 0 and 0.9 V with rests of 1
+       and 20 µs, ``powerup_hold``, ``powerup_release`` and ``por_low``, planted fault
+       ``por_unhooked``
+     - Met at the three corners with the monitor, bias, core and clamp extracted. The fault is
+       caught by ``collapse_hold``.
+   * - 29
+     - No assertion on a fall below 1.2 V: at 1 V/µs RST_N follows VDD down and is below 10 % of
+       VDD only near 0 V, because the comparator needs 1.0 to 1.5 µs and OK cannot fall once the
+       bias starves.
+     - serious
+     - The monitor's fast-fall path: a 0.8 pF MIM from VDD pulls node D below VSS on a fast
+       fall, an LVT NMOS then forces the monitor's reader into its low state, and LOWB falls.
+     - own row ``collapse_assert``
+     - Met: RST_N low at 1.11 V (ss_cold) to 1.55 V (ff_hot) on the fall from the corner supply.
+   * - 30
+     - Hysteresis spread under mismatch set by the load area: 16.2 to 47.3 mV over 30 samples
+       at tt.
+     - serious for a product
+     - Next step: most of the hysteresis set by a ratio in the divider, with a small internal
+       fold left in the comparator.
+     - key-less items ``hysteresis_mismatch`` and ``matching_next_step`` in ``signoff/pending``
+     - Open.
+   * - 31
+     - The dips that the macro ignores were not stated.
+     - moderate
+     - The datasheet gives the collapse bench's run at a 1.5 V floor with 1 V/µs edges and 0.3,
+       1 and 3 µs at the bottom, and which of them assert reset.
+     - datasheet, collapse bench with ``--at floor_v=1.5 --at rest=0.3u,1u,3u``
+     - Stated.
+   * - 32
+     - The trip's spread over 300 fixed-seed samples at tt has grown to σ 18.0 mV, with 3 samples
+       outside 1.55 to 1.65 V, while the 30 samples of the locked row all pass.
+     - serious for a product
+     - Next step: σ of the trip at the input back to 2.5 mV with regular-VT mirrors and larger
+       matching areas, the speed bought back by current.
+     - key-less item ``matching_next_step`` in ``signoff/pending``
+     - Open.
+   * - 33
      - Design work: the first drawn core slowed the drop to 1.91 µs at ss_cold from 1.98 V
        (1.55 µs on the schematic) and cut the hysteresis by 12 % (21.2 mV at ss_cold).
      - serious
@@ -258,7 +305,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - ``assert_delay``, ``hysteresis``
      - Met: 1.42 µs and 23.4 mV at ss_cold. The mirrors' smaller
        area raised the trip's σ (row 1).
-   * - 29
+   * - 34
      - Design work: a wake timer charged from VBP (0.14 and 0.3 pF MIM) reached its threshold in
        1 µs, because the start-up kick drives VBP to 0.33 V (0.54 V settled) and raises every
        copy of the reference some forty-fold.
@@ -266,7 +313,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Replaced by the bias-free glitch filter of row 17.
      - ``wake_low_pg``
      - Met.
-   * - 30
+   * - 35
      - Design work: the regular-VT loads swing A and B further, and the drop took 1.74 µs at tt
        from 1.98 V on the schematic. The LVT second-stage pair drew 0.6 µA more on the loads'
        larger VSG.
@@ -275,7 +322,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        W/L.
      - ``assert_delay``, ``idd_active``
      - Met: 1.20 µs at tt, 1.80 µA.
-   * - 31
+   * - 36
      - Design work: at ss, −40 °C and 1.98 V the brownout deck counted three edges. PG rose while
        CLK was high, and the first dfrtp_1, with D tied high, showed a one at Q as soon as its
        reset was released.

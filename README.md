@@ -19,11 +19,15 @@ drawn in Magic, and every trip and response figure is taken with their extracted
            │ string and mux │ ┌───▶│ INN self-biased load│      │ detector,   │◀────┤ buffer,  │
            └────────────────┘ │    │ 2nd stage, inverter │      │ PG and RST_N│     │ 4 flops  │
    VREF 0.4 V ────────────────┴──┬─┤                     │      │ gates       ├──▶  └────▲─────┘
-           ┌────────────────┐    │ └──────────▲──────────┘      └──▲───▲──────┘  RST_N   CLK
-   EN ───▶ │ bor_bias       ├────┼────────────┘ VBP                │   │
-           │ β-multiplier   ├────┼─────────────────────────────────┘   │ VBP, VBN
-           │ with start-up  │    └─────────────────────────────────────┘ VREF
-           └────────────────┘
+           ┌────────────────┐    │ └──────────▲──────────┘      └──▲───▲───▲──┘  RST_N   CLK
+   EN ───▶ │ bor_bias       ├────┼────────────┘ VBP                │   │   │ LOWB
+           │ β-multiplier   ├────┼─────────────────────────────────┘   │   │
+           │ with start-up  │    └─────────────────────────────────────┘   │
+           └────────────────┘                  VBP, VBN, VREF  ┌───────────┴────┐
+   VDD ───────────────────────────────────────────────────────▶│ bor_por        ├──▶ POR_N
+                                                               │ bias-free      │
+                                                               │ supply monitor │
+                                                               └────────────────┘
 ```
 
 ## Results
@@ -114,6 +118,7 @@ and SIGNOFF ERROR exit non-zero.
 | VREF | input | 0.4 V reference, from a source of up to 10 kΩ |
 | CLK | input | 32 kHz clock, edges up to 20 ns |
 | RST_N | output | active-low reset |
+| POR_N | output | active-low power-on reset from the supply monitor, valid with EN low |
 
 ## Operation
 

@@ -206,6 +206,13 @@ A hold that draws nothing from VBN at wake (a switch with a precharge, or a bias
 together with more sink current is the next step. The present circuit stays, since every tried
 change broke the locked `bias_start`, and the row `ok_fall` stands in `signoff/pending`.
 
+With the supply monitor in place the row is met. On the okfall bench's 1 V/µs drop the monitor
+asserts LOWB, and LOW empties X, so OK falls 0.09 and 0.27 µs after VDD passes OK's threshold
+from 1.71 V at tt and ss_cold, and before it (by up to 0.32 µs) where the monitor's fast-fall
+path fires first, from 1.98 V and at ff_hot (`signoff sim signoff/bor.toml okfall --corner
+tt,ss_cold,ff_hot --at vdd=1.71,1.98`, bias, core, clamp and monitor extracted). The detector's
+own pull-down is as slow as before. The row `ok_fall` has left `signoff/pending`.
+
 ## Hysteresis spread under mismatch
 
 Thirty fixed-seed samples at tt put the static hysteresis at 16.2 to 47.3 mV, so two samples
