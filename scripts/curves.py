@@ -8,7 +8,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import matplotlib.ticker  # noqa: E402
 
 CORNERS = {"tt": "tt, 1.80 V", "ss_cold": "ss, 1.71 V", "ff_hot": "ff, 1.98 V"}
 PROCESSES = {"tt": "tt, 27 °C", "ss_cold": "ss, −40 °C", "ff_hot": "ff, 125 °C"}
@@ -171,9 +170,7 @@ def idd_curve(source, out):
     active.set_ylabel("enabled (µA)")
     down.set_xlabel("VDD (V)")
     down.set_ylabel("power-down (nA)")
-    down.set_yscale("log")
-    down.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
-    down.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    down.set_ylim(bottom=0)
     for axis in (active, down):
         axis.grid(True, color="#dddddd")
     active.legend(fontsize=7)

@@ -38,7 +38,13 @@ proc stub_deck::copy {deck top params folder} {
         error "$deck does not set num_threads=1"
     }
 
-    lappend lines ".include [file join $cases hd_buf_4_stub.spice]" ".param vdd=1.8"
+    lappend lines ".include [file join $cases hd_buf_4_stub.spice]"
+    return [write $deck $lines $params $folder]
+}
+
+# Write a stubbed deck with the corner's supply and the parameters after it, as signoff does.
+proc stub_deck::write {deck lines params folder} {
+    lappend lines ".param vdd=1.8"
     foreach {name value} $params {
         lappend lines ".param $name=$value"
     }
@@ -72,16 +78,8 @@ proc stub_deck::copy_block {deck stub params folder} {
         }
     }
     set lines [list [lindex $lines 0] ".include [file join $cases $stub]" \
-        ".include [file join $cases hd_buf_4_stub.spice]" {*}$body ".param vdd=1.8"]
-    foreach {name value} $params {
-        lappend lines ".param $name=$value"
-    }
-    lappend lines .end
-    set path [file join $folder [file rootname [file tail $deck]]_stub.sp]
-    set file [open $path w]
-    puts $file [join $lines \n]
-    close $file
-    return $path
+        ".include [file join $cases hd_buf_4_stub.spice]" {*}$body]
+    return [write $deck $lines $params $folder]
 }
 
 # Names that the bench's entry in signoff/bor.toml lets fail

@@ -3,10 +3,13 @@
 essel-trip is a brown-out reset macro for the 1.8 V core rail of a small SKY130 microcontroller,
 designed at transistor level on the sky130A PDK. It asserts the active-low reset RST_N when VDD
 falls through 1.60 V and releases it four 32 kHz clock cycles after VDD has risen back through the
-rising trip, 20 to 50 mV higher. It draws about 1.8 µA while it watches and a few nA in power-down.
-The comparator uses a self-biased load-stage tail, whose PMOS tail takes its gate from the
-comparator's own node B instead of a second bias. The comparator core, the bias and the clamp are
-drawn in Magic, and every trip and response figure is taken with their extracted netlists.
+rising trip, 20 to 50 mV higher. A supply monitor that needs no bias holds reset through a
+collapse of the rail and drives a power-on reset output POR_N, also with EN low. The macro draws
+about 1.8 µA while it watches and about 35 nA in power-down, most of it the monitor's. The
+comparator uses a self-biased load-stage tail, whose PMOS tail takes its gate from the
+comparator's own node B instead of a second bias. The comparator core, the bias, the clamp and the
+monitor are drawn in Magic, and every trip and response figure is taken with their extracted
+netlists.
 
 ## Block diagram
 
@@ -32,13 +35,14 @@ drawn in Magic, and every trip and response figure is taken with their extracted
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bor.toml`, run on 2026-12-25, with bor_bias,
-bor_cmp and bor_clamp extracted from their layouts (wiring capacitance) and the divider and
-sequencer simulated from their schematics with the kit's devices ("extracted" in the last column).
-Rows marked (own) are the project's own. Trip figures are static and taken at trim code 4, before trim. The corners are
-tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high poly resistance and capacitance) and ff_hot
-(ff, 1.98 V, 125 °C, low resistance and capacitance). Rows at 1.71 and 1.98 V show the worse of the
-two supplies.
+Every figure below comes from `signoff run signoff/bor.toml` through `.ci/run` on a clean clone,
+run on 2026-12-26, with bor_bias, bor_cmp, bor_clamp and bor_por extracted from their layouts
+(wiring capacitance) and the divider and sequencer simulated from their schematics with the kit's
+devices ("extracted" in the last column). Rows marked (own) are the project's own. Trip figures
+are static and taken at trim code 4, before trim. The corners are tt (1.8 V, 27 °C), ss_cold (ss,
+1.71 V, −40 °C, high poly resistance and capacitance) and ff_hot (ff, 1.98 V, 125 °C, low
+resistance and capacitance). Rows at 1.71 and 1.98 V, and rows with several runs a corner, show
+the worst.
 
 | row | what | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|---|
@@ -47,46 +51,62 @@ two supplies.
 | `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.632 V | 1.628 V | 1.638 V | extracted |
 | `hysteresis` | static rising less falling trip | 20 to 50 mV | 30.6 mV | 23.4 mV | 41.8 mV | extracted |
 | `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | extracted |
-| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 1.24 µs | 1.49 µs | 1.04 µs | extracted |
-| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 5.7e-5 | 2.9e-5 | 1.2e-4 | extracted |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 0.35 µs | 0.54 µs | 0.24 µs | extracted |
+| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 9.1e-4 | 6.4e-4 | 4.1e-5 | extracted |
 | `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 0.98 µs | 1.12 µs | 0.78 µs | extracted |
-| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 1.3e-5 | 2.0e-4 | 1.7e-5 | extracted |
-| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 6.29 µs | 7.31 µs | 5.11 µs | extracted |
+| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 9.6e-6 | 1.1e-4 | 1.2e-5 | extracted |
+| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 6.29 µs | 7.31 µs | 5.12 µs | extracted |
 | `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9997 | 0.9994 | 0.9998 | extracted |
-| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.80 µA | – | – | extracted |
-| `idd_pd` | VDD current, EN low | at most 100 nA | 5.5 nA | – | – | extracted |
+| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.82 µA | – | – | extracted |
+| `idd_pd` | VDD current, EN low | at most 100 nA | 34.6 nA | – | – | extracted |
 | `function_tt` | CLK rising edges from release to RST_N rising | 4 | 4 | – | – | extracted |
 | `function` | the same at every corner | 4 | 4 | 4 | 4 | extracted |
-| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.92 µA | 1.45 µA | 2.61 µA | extracted |
+| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.95 µA | 1.48 µA | 2.68 µA | extracted |
 | `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 | extracted |
-| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.2e-4 | 2.2e-5 | 2.5e-5 | extracted |
-| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.3e-3 | 1.6e-3 | 1.3e-3 | extracted |
-| `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 8.9e-4 | 9.1e-4 | 9.5e-4 | extracted |
+| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 3.5e-5 | 2.5e-5 | 1.9e-5 | extracted |
+| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.2e-3 | 1.5e-3 | 1.2e-3 | extracted |
+| `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 8.6e-4 | 8.7e-4 | 9.1e-4 | extracted |
 | `enable_release` (own) | CLK rising edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 | extracted |
-| `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.32 V | 1.40 V | 1.26 V | extracted |
+| `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.33 V | 1.41 V | 1.26 V | extracted |
+| `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low, from 1.71 and 1.98 V | at most 1.5 µs | 0.09 µs | 0.27 µs | −0.06 µs | extracted |
+| `collapse_assert` (own) | VDD at which RST_N falls below 10 % of VDD on a 1 V/µs fall to 0 V | at least 1.0 V | 1.29 V | 1.11 V | 1.55 V | extracted |
+| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests of 1 and 20 µs | at most 0.1 | 5.7e-5 | 2.7e-4 | 7.2e-5 | extracted |
+| `collapse_release` (own) | CLK rising edges from the release after each of those returns to RST_N rising | 4 | 4 | 4 | 4 | extracted |
+| `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs from 0 V | at most 0.1 | 9.0e-5 | 0.055 | 4.4e-5 | extracted |
+| `powerup_release` (own) | CLK rising edges from the release on both power-ups to RST_N rising | 4 | 4 | 4 | 4 | extracted |
+| `por_low` (own) | highest POR_N/VDD from 0.8 V to 20 mV below the monitor's threshold, both power-ups, EN high and low | at most 0.1 | 8.4e-5 | 0.054 | 6.1e-5 | extracted |
+| `por_rise` (own) | monitor's rising threshold, 1 V/ms | 1.10 to 1.50 V | 1.329 V | 1.402 V | 1.189 V | extracted |
+| `por_rise_mismatch` (own) | the same, 30 fixed-seed mismatch samples | 1.10 to 1.50 V | 1.271 to 1.359 V | – | – | extracted |
+| `por_fall` (own) | monitor's falling threshold, 1 V/ms | at least 1.05 V | 1.257 V | 1.332 V | 1.133 V | extracted |
+| `por_hysteresis` (own) | monitor's rising less falling threshold | at least 20 mV | 71.7 mV | 70.3 mV | 56.1 mV | extracted |
+| `por_idd` (own) | monitor's own current at the corner supply | at most 200 nA | 28.5 nA | 24.7 nA | 55.1 nA | extracted |
 | `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.2 mV | 6.4 mV | 11.2 mV | extracted |
 | `trim_monotonic` (own) | falling trip rises with every trim code | 1 | 1 | 1 | 1 | extracted |
 | `trim_step_min`, `trim_step_max` (own) | trip steps between neighbouring codes | 10 to 20 mV | 14.07 to 15.74 mV | 14.12 to 15.80 mV | 13.99 to 15.65 mV | extracted |
-| `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low, from 1.71 and 1.98 V | at most 1.5 µs | 9.82 µs | over 19 µs | 7.40 µs | extracted, open |
 | `model_trip` | model's falling trip less the transistors' | ±10 mV | −0.84 mV | −0.88 mV | −0.78 mV | model and extracted |
 | `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | 0, 0 | – | – | RTL |
 | `seq_route`, `seq_setup`, `seq_hold` | sequencer's stock flow, slow and fast corners, 5 % derate | 0 violations, slack ≥ 0 | 0, 8.82 ns, 0.50 ns | – | – | routed |
 
 CMP never read falsely high above 0.5 V on the lowrail ramp at these corners, so `ok_margin` is
-OK's own rising threshold there. OK falls again at 1.275 V (tt), 1.363 V (ss_cold) and 1.208 V
-(ff_hot) on the way down. The 30 mismatch samples at tt have a standard deviation of 16.7 mV on the
-falling trip, and their static hysteresis spans 16.2 to 47.3 mV (see `signoff/pending`).
+OK's own rising threshold there. The 30 mismatch samples at tt have a standard deviation of
+16.7 mV on the falling trip, and their static hysteresis spans 16.2 to 47.3 mV (see
+`signoff/pending`).
 
-The row `core_hysteresis` comes from `signoff run signoff/bor_cmp.toml` of the same day, with the
-core, its bias and the clamp extracted. All three cells pass DRC (KLayout and Magic), LVS and
+The monitor shortened two figures that the comparator and the detector used to carry alone. On
+the drop bench's 1 V/µs fall to 1.2 V the monitor's fast-fall path asserts reset within 0.54 µs,
+ahead of the comparator's 1.0 to 1.5 µs. On the okfall bench LOW empties the detector's node X,
+so OK falls with the monitor. Where the fast-fall path fires first, that is before VDD reaches
+OK's threshold, hence the negative figure at ff_hot. The detector's own pull-down is as slow as
+before.
+
+The row `core_hysteresis` comes from `signoff run signoff/bor_cmp.toml` of the same run, with the
+core, its bias and the clamp extracted. All four drawn cells pass DRC (KLayout and Magic), LVS and
 extraction, and LVS refuses the planted fault `nwell_strap`. The planted faults `startup_open`,
-`divider_unit` and `seq_three_edges` fail their rows. The runs at the crossings of the
-specification's ranges are recorded in `doc/crossings.md`.
-
-The OK path misses its own 1.5 µs budget at every corner (`ok_fall`, open in `signoff/pending`).
-Reset is still asserted by the comparator within 1.49 µs on the same kind of drop
-(`assert_delay`). The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, every
-figure with its source, the main curves and the behavioural model's parameters.
+`divider_unit`, `seq_three_edges` and `por_unhooked` fail their rows. The runs at the crossings of
+the specification's ranges are recorded in `doc/crossings.md`. At two skewed crossings the
+monitor's threshold leaves its 1.10 to 1.50 V window (`monitor_crossings` in `signoff/pending`).
+The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, every figure with its
+source, the main curves and the behavioural model's parameters.
 
 ## Getting started
 
@@ -97,7 +117,7 @@ Debian packages it finds missing and stops when a tool that Debian does not carr
 
 | command | what it does |
 |---|---|
-| `make` | netlists every xschem cell, synthesises the sequencer to sky130_fd_sc_hd cells, draws the comparator core, bias and clamp, and runs the brownout bench at tt |
+| `make` | netlists every xschem cell, synthesises the sequencer to sky130_fd_sc_hd cells, draws the comparator core, bias, clamp and monitor, and runs the brownout bench at tt |
 | `make test` | runs the unit tests of the benches' parsers, then `signoff run` on every configuration in `signoff/` |
 
 `make sim BENCH=trip CORNER=ss_cold` runs one bench at one corner while you design. `make curves`
@@ -131,14 +151,26 @@ depend on the clock's phase when PG rises. Code n trips at about 1.600 + (n − 
 
 Below about 1.3 V the comparator cannot be trusted, so the clamp's starvation detector holds OK
 low, and both PG and RST_N include OK and EN. OK rises for good at 1.26 to 1.40 V on a slow ramp up
-and falls again 30 to 50 mV lower. With EN low every branch is off, the taps float up to VDD, and
-OK, PG, RDY and RST_N are low. EN rising restarts the bias. The bias also starts by itself on a slow
+and falls again 30 to 50 mV lower. With EN low every branch but the monitor's is off, the taps float up
+to VDD, and OK, PG, RDY and RST_N are low. EN rising restarts the bias. The bias also starts by itself on a slow
 supply ramp with EN high.
 
 The start-up kick of the bias can make CMP and OK pulse high together for a fraction of a
 microsecond after EN rises, even with VDD below the trip. PG is the flops' asynchronous clear, so
 it passes through a glitch filter: a 2.9 MΩ poly resistor and a 2 pF MIM capacitor, emptied at once
 when CMP or OK falls. The filter delays only the release, never the assertion.
+
+The supply monitor bor_por watches VDD with a β-multiplier of its own (about 4 nA) and holds LOWB
+and POR_N low while VDD is below its threshold, which rises at 1.19 to 1.40 V and falls 56 to
+72 mV lower at the three corners. LOWB is an input of the RST_N and PG gates, and its inverse LOW
+empties FILT and the detector's node X through NMOS switches that work down to about 0.6 V, so
+the state after a collapse is the state after a power-up. A 0.8 pF capacitor from VDD catches a
+fast fall, which the monitor's nA nodes could not follow, and latches the monitor low after 0.3 to
+0.6 V of a 1 V/µs fall. A dip to 1.5 V with 1 V/µs edges asserts no reset when it lasts 1 µs or
+less at tt and ss_cold, and does when it lasts 3 µs. From 1.98 V at ff_hot even a 0.3 µs dip to
+1.5 V asserts reset, because it is deeper than the fast-fall path's threshold there.
+`scripts/bor_por_sch.tcl` types out the monitor's schematic, because its two resistor strings are
+84 identical units.
 
 ## Layout
 
@@ -154,10 +186,12 @@ clamp the same way. Their poly resistors (four and sixteen straight units of 180
 and their MIM capacitors set the height. In the bias, MNREF sits in the middle of its eight wide
 units and MPREF beside MPMIRROR. In the clamp, the OK detector's replica chain has an n-well of its
 own tied to TAIL, and the filter's MIM sits over the end of its resistor string so that FILT stays
-short. All three scripts source `layout/draw.tcl`, which places the kit's devices and draws the
-tracks, risers and tap rings.
+short. `layout/bor_por.tcl` (185 × 90 µm) stacks the monitor's 84 resistor units and places its 42
+transistors in one NMOS and one PMOS row above them, with the LVT follower in an n-well of its
+own tied to its source. All four scripts source `layout/draw.tcl`, which places the kit's devices
+and draws the tracks, risers, resistors and tap rings.
 
-`make layout` writes the three GDS files to `build/layout/` and the picture above, which
+`make layout` writes the four GDS files to `build/layout/` and the picture above, which
 `layout/bor_cmp_png.py` makes and `make picture` copies into `doc/`. Nothing drawn or extracted is
 committed.
 
@@ -165,13 +199,13 @@ committed.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells bor_div, bor_bias, bor_cmp, bor_clamp (schematics and symbols) |
+| `xschem/` | leaf cells bor_div, bor_bias, bor_cmp, bor_clamp, bor_por (schematics and symbols; bor_por's schematic is written by its script) |
 | `model/bor.va` | behavioural model (Verilog-A for OpenVAF) |
 | `flow/bor_seq/` | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | `spice/bor_top.spice` | top level |
 | `layout/` | Magic scripts of the drawn cells, their shared drawing procedures and the core's picture script |
 | `rtl/bor_seq.sv` | release sequencer |
-| `scripts/` | sequencer synthesis (Yosys), its SPICE writer (Tcl) and the datasheet's curves (Python) |
+| `scripts/` | sequencer synthesis (Yosys), its SPICE writer (Tcl), the monitor's schematic writer (Tcl) and the datasheet's curves (Python) |
 | `benches/` | ngspice testbenches, one per figure group, their shared fixture, and the command benches of the model, the sequencer and its flow |
 | `signoff/` | configurations, the locked limits (exact copies) and the pending list |
 | `tests/` | unit tests of the benches' parsers and their inputs (`cases/`), and the planted faults (`faults/`), each a patch that is applied to a copy |

@@ -76,6 +76,50 @@ OK rises for good at 1.454 V at sf, −40 °C, 4 mV above the 1.45 V that the pl
 `ok_margin` and `low_hold` rows hold there, because CMP is valid well below it. At the fast and
 hot crossings OK rises below 1.21 V and does not fall again above the deck's 1.2 V floor.
 
+## Supply monitor
+
+The monitor's own bench and the collapse and power-up benches were run at the twelve crossings
+with the scratch configuration above, brought up to date with the monitor and its benches, and
+with bias, core, clamp and monitor extracted except where a table says otherwise. The monitor's
+thresholds came from
+
+    signoff sim CROSS.toml por --corner ss_hot_lo,ss_cold_hi,ff_cold_lo,ff_hot_lo,sf_cold_lo,fs_cold_lo,sf_hot_lo,sf_hot_hi,fs_hot_lo,fs_hot_hi,ss_cold_lowrc,ff_hot_highrc --samples 0
+
+with the monitor from its schematic (it was drawn afterwards; at the three corners the drawn
+monitor rises 6 to 8 mV higher and falls 14 to 26 mV lower than its schematic).
+
+| crossing | rising (V) | falling (V) | hysteresis (mV) | current (nA) |
+|---|---|---|---|---|
+| ss_hot_lo | 1.114 | 1.065 | 48.9 | 41.5 |
+| ss_cold_hi | 1.401 | 1.358 | 43.9 | 29.6 |
+| ff_cold_lo | 1.493 | 1.436 | 56.1 | 18.0 |
+| ff_hot_lo | 1.170 | 1.129 | 41.5 | 48.0 |
+| sf_cold_lo | 1.255 | 1.199 | 55.3 | 16.6 |
+| fs_cold_lo | 1.642 | 1.596 | 46.1 | 29.4 |
+| sf_hot_lo | 0.944 | 0.891 | 53.8 | 30.7 |
+| sf_hot_hi | 0.944 | 0.891 | 53.7 | 31.6 |
+| fs_hot_lo | 1.350 | 1.318 | 32.1 | 84.0 |
+| fs_hot_hi | 1.350 | 1.318 | 32.1 | 86.6 |
+| ss_cold_lowrc | 1.410 | 1.371 | 39.0 | 33.7 |
+| ff_hot_highrc | 1.160 | 1.116 | 44.3 | 45.8 |
+
+The skewed crossings move the threshold most, because the reader is NMOS and the level shift is
+PMOS. At sf and 125 °C the monitor rises at 0.944 V and falls at 0.891 V, below its 1.10 and
+1.05 V limits, and at fs and −40 °C it rises at 1.642 V, above 1.50 V and near the comparator's
+trips. Both stand in `signoff/pending` as `monitor_crossings`. At fs and −40 °C the comparator
+still trips first on the way down (1.605 V), and the monitor only delays the release there.
+
+Thirty fixed-seed samples at the cold and hot extremes (`signoff sim CROSS.toml por --corner
+ff_cold_lo,fs_hot_lo --samples 30`, monitor from its schematic) gave:
+
+| crossing | rising (V) | falling (V) | hysteresis (mV) |
+|---|---|---|---|
+| ff_cold_lo | 1.456 to 1.528, σ 18.9 mV | 1.388 to 1.482 | 45.4 to 68.3 |
+| fs_hot_lo | 1.322 to 1.378, σ 15.0 mV | 1.290 to 1.347 | 30.1 to 34.1 |
+
+At ff_cold_lo ten of the thirty samples rise above 1.50 V (up to 1.528 V), since that crossing
+sits at 1.493 V before mismatch. This is listed with the crossings in `signoff/pending`.
+
 ## Static trips
 
 The trip bench takes each trip in three passes, the last at 25 mV/ms through a window of 15 mV.

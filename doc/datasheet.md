@@ -5,12 +5,14 @@ It asserts the active-low reset RST_N when VDD falls through 1.60 V and releases
 rising edge of the 32 kHz clock after VDD has risen back through the rising trip, 20 to 50 mV
 higher. Assertion is asynchronous: on a 1 V/µs fall RST_N is low within 2 µs of VDD passing 50 mV
 below the trip. Below about 1.3 V a
-starvation detector holds reset on its own, so reset holds for any rail down to 1.2 V. The macro
-draws about 1.8 µA while it watches and a few nA with EN low.
+starvation detector holds reset on its own, so reset holds for any rail down to 1.2 V. A supply
+monitor that needs no bias holds reset through a collapse of the rail to 0 V and gives a
+power-on reset, POR_N, that is valid with EN low. The macro draws about 1.8 µA while it watches
+and about 35 nA with EN low, most of it the monitor's.
 
-The divider, the bias, the comparator and the clamp are transistor circuits on the sky130A PDK.
-The bias, the comparator core and the clamp are drawn in Magic and every analog figure below is
-taken with their extracted netlists. The divider is simulated from its schematic. The release
+The divider, the bias, the comparator, the clamp and the monitor are transistor circuits on the
+sky130A PDK. The bias, the comparator core, the clamp and the monitor are drawn in Magic and
+every analog figure below is taken with their extracted netlists. The divider is simulated from its schematic. The release
 sequencer is four sky130_fd_sc_hd flip-flops, simulated as the kit's transistors in the analog
 runs.
 
@@ -25,6 +27,7 @@ runs.
 | VREF | input | 0.4 V reference |
 | CLK | input | 32 kHz clock for the release count |
 | RST_N | output | active-low reset, drives a standard-cell input and its wire |
+| POR_N | output | active-low power-on reset, low while VDD is below the monitor's threshold, valid with EN low, drives a standard-cell input and its wire |
 
 ## Operating conditions
 
@@ -66,15 +69,55 @@ branch kicks the reference current to about 4 µA for a microsecond before it se
 95 nA, CMP is valid about 1 µs after EN, and PG waits for its filter. RST_N stays low until the
 fourth clock edge after PG, beyond the 70 µs of the run.
 
+## Supply monitor and power-on reset
+
+Everything above rests on the bias, which starves below about 1.2 V and cannot follow a rail that
+collapses at 1 V/µs. The monitor bor_por watches VDD with a bias of its own and holds LOWB and
+POR_N low while VDD is below its threshold, with EN high or low. Its β-multiplier sets about 4 nA,
+a regular PMOS diode and an LVT follower shift VDD down by the step between their thresholds,
+which barely moves with temperature, and two NMOS thresholds read the result. A Schmitt trigger
+and the hysteresis branch give 56 to 72 mV between the rising and falling thresholds. In the
+clamp, LOWB is an input of the RST_N and PG gates, and LOW (LOWB inverted) empties the wake
+filter's capacitor FILT and the starvation detector's node X and pulls RST_N and PG low through
+NMOS switches that work with VDD down to about 0.6 V. The state after a collapse is then the state
+after a power-up.
+
+A fast fall is caught separately. A 0.8 pF capacitor from VDD pulls the monitor's node D below
+VSS when the rail falls fast, and once D is an LVT threshold below VSS the monitor is latched in
+its low state. A fall at 1 V/µs is therefore seen after 0.3 to 0.6 V of it, above the static
+falling threshold where the fall starts high.
+
+![Collapse at tt: VDD from 1.8 to 0 V and back at 1 V/µs with 1 µs at 0 V](collapse.png)
+
+The figure shows the collapse bench at tt (`make curves`, collapse with `--at floor_v=0 --at
+rest=1u`, extracted). POR_N and RST_N fall at 1.36 V on the way down. POR_N rises again at the
+monitor's threshold on the way back, and RST_N stays low until the fourth clock edge after the
+release, at 314 µs.
+
+Short dips from the tt and ss_cold supplies are ignored. The collapse bench with a 1.5 V floor
+and 1 V/µs edges (`make curves` runs it at tt; the other corners were run with `signoff sim
+signoff/bor.toml collapse --corner ss_cold,ff_hot --at floor_v=1.5 --at rest=0.3u,1u,3u`,
+extracted) gave:
+
+| time at 1.5 V | tt, from 1.8 V | ss_cold, from 1.71 V | ff_hot, from 1.98 V |
+|---|---|---|---|
+| 0.3 µs | not asserted | not asserted | asserted |
+| 1 µs | not asserted | not asserted | asserted |
+| 3 µs | asserted | asserted | asserted |
+
+From 1.98 V at 125 °C the dip is 0.48 V deep, more than the fast-fall path's threshold at that
+corner, so the monitor asserts reset even on the shortest dip. A longer dip below the trip is
+asserted by the comparator at every corner.
+
 ## Characteristics
 
-Every figure comes from `signoff run` on each configuration in `signoff/`, run on 2026-12-25
+Every figure comes from `signoff run` on each configuration in `signoff/`, run on 2026-12-26
 through `.ci/run` on a clean clone. The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V,
 −40 °C, high poly resistance and capacitance) and ff_hot (ff, 1.98 V, 125 °C, low resistance and
 capacitance). Rows taken at 1.71 and 1.98 V show the worse of the two supplies. Rows marked (own)
 are the project's additions to the specification. The source column says what was simulated:
-"extracted" means the bias, comparator core and clamp from their layouts with the divider and
-sequencer from their schematics, "model" is the Verilog-A model, "RTL" is the sequencer's
+"extracted" means the bias, comparator core, clamp and monitor from their layouts with the divider
+and sequencer from their schematics, "model" is the Verilog-A model, "RTL" is the sequencer's
 SystemVerilog in Icarus, and "routed" is the stock OpenROAD flow's final layout.
 
 | row | condition | limit | tt | ss_cold | ff_hot | source |
@@ -84,14 +127,14 @@ SystemVerilog in Icarus, and "routed" is the stock OpenROAD flow's final layout.
 | `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.6317 V | 1.6281 V | 1.6378 V | extracted |
 | `hysteresis` | rising less falling trip | 20 to 50 mV | 30.6 mV | 23.4 mV | 41.8 mV | extracted |
 | `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | extracted |
-| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs | at most 2 µs | 1.24 µs | 1.49 µs | 1.04 µs | extracted |
-| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 5.7e-5 | 2.9e-5 | 1.2e-4 | extracted |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs | at most 2 µs | 0.35 µs | 0.54 µs | 0.24 µs | extracted |
+| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 9.1e-4 | 6.4e-4 | 4.1e-5 | extracted |
 | `wake_valid` | EN rising to CMP valid | at most 20 µs | 0.98 µs | 1.12 µs | 0.78 µs | extracted |
-| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 1.3e-5 | 2.0e-4 | 1.7e-5 | extracted |
-| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 6.29 µs | 7.31 µs | 5.11 µs | extracted |
+| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 9.6e-6 | 1.1e-4 | 1.2e-5 | extracted |
+| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 6.29 µs | 7.31 µs | 5.12 µs | extracted |
 | `tail_start` | load-stage tail, least over most current, 64 starting states | at least 0.9 | 0.9997 | 0.9994 | 0.9998 | extracted |
-| `idd_active` | supply current, enabled, 1.8 V | at most 6 µA | 1.80 µA | | | extracted |
-| `idd_pd` | supply current, EN low | at most 100 nA | 5.5 nA | | | extracted |
+| `idd_active` | supply current, enabled, 1.8 V | at most 6 µA | 1.82 µA | | | extracted |
+| `idd_pd` | supply current, EN low | at most 100 nA | 34.6 nA | | | extracted |
 | `function_tt` | clock edges from release to RST_N rising | 4 | 4 | | | extracted |
 | `function` | the same at every corner | 4 | 4 | 4 | 4 | extracted |
 | `model_trip` | model's falling trip less the transistors' | ±10 mV | −0.84 mV | −0.88 mV | −0.78 mV | model and extracted |
@@ -100,14 +143,25 @@ SystemVerilog in Icarus, and "routed" is the stock OpenROAD flow's final layout.
 | `seq_route` | detailed-route violations | 0 | 0 | | | routed |
 | `seq_setup` | worst setup slack, slow and fast, 5 % derate | at least 0 ns | 8.82 ns | | | routed |
 | `seq_hold` | worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.50 ns | | | routed |
-| `idd_active_worst` | supply current, enabled (stretch) | at most 3 µA | 1.92 µA | 1.45 µA | 2.61 µA | extracted |
+| `idd_active_worst` | supply current, enabled (stretch) | at most 3 µA | 1.95 µA | 1.48 µA | 2.68 µA | extracted |
 | `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 | extracted |
-| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 1.2e-4 | 2.2e-5 | 2.5e-5 | extracted |
-| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.3e-3 | 1.6e-3 | 1.3e-3 | extracted |
-| `wake_low_pg` (own) | highest PG/VDD after EN, VDD at 1.2 and 1.5 V | at most 0.1 | 8.9e-4 | 9.1e-4 | 9.5e-4 | extracted |
+| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 3.5e-5 | 2.5e-5 | 1.9e-5 | extracted |
+| `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.2e-3 | 1.5e-3 | 1.2e-3 | extracted |
+| `wake_low_pg` (own) | highest PG/VDD after EN, VDD at 1.2 and 1.5 V | at most 0.1 | 8.6e-4 | 8.7e-4 | 9.1e-4 | extracted |
 | `enable_release` (own) | clock edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 | extracted |
-| `ok_margin` (own) | OK's rise less the highest VDD with CMP falsely high | at least 50 mV | 1.32 V | 1.40 V | 1.26 V | extracted |
-| `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low | at most 1.5 µs | 9.82 µs | over 19 µs | 7.40 µs | extracted, open |
+| `ok_margin` (own) | OK's rise less the highest VDD with CMP falsely high | at least 50 mV | 1.33 V | 1.41 V | 1.26 V | extracted |
+| `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low | at most 1.5 µs | 0.09 µs | 0.27 µs | −0.06 µs | extracted |
+| `collapse_assert` (own) | VDD at RST_N low on a 1 V/µs fall to 0 V | at least 1.0 V | 1.29 V | 1.11 V | 1.55 V | extracted |
+| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests 1 and 20 µs | at most 0.1 | 5.7e-5 | 2.7e-4 | 7.2e-5 | extracted |
+| `collapse_release` (own) | clock edges from the release after a return to RST_N rising | 4 | 4 | 4 | 4 | extracted |
+| `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs | at most 0.1 | 9.0e-5 | 0.055 | 4.4e-5 | extracted |
+| `powerup_release` (own) | clock edges from the release on a power-up to RST_N rising | 4 | 4 | 4 | 4 | extracted |
+| `por_low` (own) | highest POR_N/VDD from 0.8 V to 20 mV below the threshold, EN high and low | at most 0.1 | 8.4e-5 | 0.054 | 6.1e-5 | extracted |
+| `por_rise` (own) | monitor's rising threshold | 1.10 to 1.50 V | 1.329 V | 1.402 V | 1.189 V | extracted |
+| `por_rise_mismatch` (own) | the same, 30 fixed-seed mismatch samples | 1.10 to 1.50 V | 1.271 to 1.359 V | | | extracted |
+| `por_fall` (own) | monitor's falling threshold | at least 1.05 V | 1.257 V | 1.332 V | 1.133 V | extracted |
+| `por_hysteresis` (own) | monitor's rising less falling threshold | at least 20 mV | 71.7 mV | 70.3 mV | 56.1 mV | extracted |
+| `por_idd` (own) | monitor's own current | at most 200 nA | 28.5 nA | 24.7 nA | 55.1 nA | extracted |
 | `trim_monotonic` (own) | falling trip rises with every code | 1 | 1 | 1 | 1 | extracted |
 | `trim_step_min` (own) | smallest trip step between codes | at least 10 mV | 14.07 mV | 14.12 mV | 13.99 mV | extracted |
 | `trim_step_max` (own) | largest trip step between codes | at most 20 mV | 15.74 mV | 15.80 mV | 15.65 mV | extracted |
@@ -115,9 +169,11 @@ SystemVerilog in Icarus, and "routed" is the stock OpenROAD flow's final layout.
 
 Trips are static: VDD passes each trip on a ramp slow enough that halving its rate moves the trip
 by less than 1 mV. CMP never read falsely high above 0.5 V on the lowrail ramp at these corners,
-so `ok_margin` is OK's own rising threshold. OK falls again at 1.275 V (tt), 1.363 V (ss_cold) and
-1.208 V (ff_hot). The 30 mismatch samples at tt have a standard deviation of 16.7 mV on the falling
-trip.
+so `ok_margin` is OK's own rising threshold. The 30 mismatch samples at tt have a standard
+deviation of 16.7 mV on the falling trip. The monitor's fast-fall path asserts reset within
+0.54 µs on the drop bench's 1 V/µs fall, ahead of the comparator, and LOW empties the detector
+with it, so OK falls with the monitor on the okfall bench (before VDD reaches OK's threshold at
+ff_hot, hence the negative figure).
 
 ## Trip over temperature
 
@@ -153,13 +209,14 @@ input.
 ![Supply current](idd.png)
 
 The enabled current rises with temperature because the bias is PTAT (idd bench with
-`--at vdd=1.71,1.8,1.9,1.98`, `make curves`, extracted). With EN low every branch is off, and the
-power-down current is leakage, which grows with temperature.
+`--at vdd=1.71,1.8,1.9,1.98`, `make curves`, extracted). With EN low every branch but the monitor's is
+off, and the power-down current is the monitor's 25 to 55 nA and leakage, which grows with
+temperature.
 
 ## Behavioural model
 
-`model/bor.va` models the divider, the comparator with its hysteresis, the starvation detector and
-the PG gating in Verilog-A for OpenVAF. The comparator's decision is a state x between −1 and 1
+`model/bor.va` models the divider, the comparator with its hysteresis, the starvation detector,
+the supply monitor with POR_N and the PG gating in Verilog-A for OpenVAF. The comparator's decision is a state x between −1 and 1
 with τ·dx/dt = tanh((v_in + x·vhyst/2) / vsharp) − x, so the hysteresis is continuous positive
 feedback and τ sets the delay. Compile it with `openvaf model/bor.va` and load the result with
 ngspice's `osdi` command.
@@ -173,6 +230,8 @@ ngspice's `osdi` command.
 | tau | decision time constant | 4.15 µs | 4.36 µs | 3.50 µs |
 | vok, vokhyst | OK's rising threshold and its hysteresis | 1.3 V, 40 mV | | |
 | tready | release filter | 5.8 µs | | |
+| vpor | monitor's rising threshold | 1.3289 V | 1.4023 V | 1.1893 V |
+| vporhyst | monitor's hysteresis | 71.7 mV | 70.3 mV | 56.1 mV |
 
 The model bench takes k and kstep from the divider alone near the trip, and vos, vhyst and τ from
 the extracted comparator core biased by the bias and loaded by the clamp at the supply where the
@@ -180,7 +239,9 @@ macro trips. τ is the core's half-way delay after a 10 mV step past its falling
 ln 2. Then the model and the transistors go through the same static falling trip. The model's
 trip is 1.6003 V at tt against 1.6011 V for the transistors, and its hysteresis is 32.1 mV against
 30.6 mV. The model leaves out the sequencer, and it holds vos and vhyst at the values taken at
-the trip's supply. The OK parameters are fixed defaults from the lowrail bench, not fitted. With the divider fault
+the trip's supply. The OK parameters are fixed defaults from the lowrail bench, not fitted. The monitor's
+thresholds come from its own bench (por), run on the extracted monitor at the same corner, and the
+model's monitor also empties the detector, so OK and PG fall with it. With the divider fault
 `divider_unit` (one bottom unit 10.31 µm long instead of 105.54 µm), the model bench gave k =
 0.23248, a model trip of 1.7032 V and a transistor trip of 1.7041 V at tt, so the model follows a
 moved divider.
@@ -201,7 +262,9 @@ or at 125 °C, so the slow corner runs below the macro's supply.
 
 The comparator core is 70 × 35 µm with a common-centroid input pair in its own n-well. The bias
 (186 × 32 µm) and the clamp (185 × 33 µm) are set by their poly resistors and MIM capacitors.
-All three pass the KLayout and Magic DRC decks and LVS.
+The monitor (185 × 90 µm) is set by its 84 resistor units in one stack, with its transistors in
+one NMOS and one PMOS row above them and its LVT follower in an n-well of its own. All four pass
+the KLayout and Magic DRC decks and LVS.
 
 ## Open items
 
@@ -209,5 +272,6 @@ These stand in `signoff/pending`, and CI prints them.
 
 | item | figure | what remains |
 |---|---|---|
-| OK path's own delay (`ok_fall`) | 4.96 to 14.33 µs from 1.71 V, 7.40 µs to over 19 µs from 1.98 V | The budget is 1.5 µs. The detector's node X is pulled down only by a VBN-biased sink, and VBN sags as the bias starves. Of three recorded changes the best reached 1.24 to 2.08 µs but slowed the bias start past its 20 µs limit. Reset is still asserted by the comparator within 1.49 µs. |
+| monitor at the skewed crossings | rising 0.944 V at sf, 125 °C and 1.642 V at fs, −40 °C, up to 1.528 V over 30 samples at ff, −40 °C | The window is 1.10 to 1.50 V. The NMOS reader and the PMOS level shift move apart in the skewed corners. The three sign-off corners and the other crossings hold it. |
+| matching | trip σ of 18.0 mV over 300 samples at tt | The next step sets most of the hysteresis by a ratio in the divider and enlarges the matching areas. |
 | hysteresis under mismatch | 16.2 to 47.3 mV over 30 samples at tt | The specification bounds the hysteresis at the corners only. The load pairs' own mismatch sets each trip. Of three recorded load sizings the best held 24.9 to 43.6 mV but slowed the assertion to 1.70 µs and raised the current to 2.15 µA. |
