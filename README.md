@@ -104,7 +104,9 @@ core, its bias and the clamp extracted. All four drawn cells pass DRC (KLayout a
 extraction, and LVS refuses the planted fault `nwell_strap`. The planted faults `startup_open`,
 `divider_unit`, `seq_three_edges` and `por_unhooked` fail their rows. The runs at the crossings of
 the specification's ranges are recorded in `doc/crossings.md`. At two skewed crossings the
-monitor's threshold leaves its 1.10 to 1.50 V window (`monitor_crossings` in `signoff/pending`).
+monitor's threshold leaves its 1.10 to 1.50 V window (`monitor_crossings` in `signoff/pending`),
+and at three crossings the power-up bench's edge count misreads its release reference
+(`powerup_crossings`).
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, every figure with its
 source, the main curves and the behavioural model's parameters.
 

@@ -120,6 +120,57 @@ ff_cold_lo,fs_hot_lo --samples 30`, monitor from its schematic) gave:
 At ff_cold_lo ten of the thirty samples rise above 1.50 V (up to 1.528 V), since that crossing
 sits at 1.493 V before mismatch. This is listed with the crossings in `signoff/pending`.
 
+The collapse bench ran at every crossing with floors of 0 and 0.9 V and rests of 1 and 20 µs
+(`signoff sim CROSS.toml collapse --corner ... --at floor_v=0,0.9 --at rest=1u,20u`, monitor
+extracted). The table gives the VDD at which RST_N fell on the fall to 0 V, the highest RST_N/VDD
+on any of the four returns, and the edges counted after each release.
+
+| crossing | RST_N low at (V) | highest RST_N/VDD on the returns | release edges |
+|---|---|---|---|
+| ss_hot_lo | 1.224 | 6.5e-05 | 4 |
+| ss_cold_hi | 1.375 | 4.3e-04 | 4 |
+| ff_cold_lo | 1.174 | 6.1e-05 | 4 |
+| ff_hot_lo | 1.301 | 7.1e-05 | 4 |
+| sf_cold_lo | 1.153 | 1.6e-04 | 4 |
+| fs_cold_lo | 1.119 | 1.7e-04 | 4 |
+| sf_hot_lo | 1.287 | 6.0e-05 | 4 |
+| sf_hot_hi | 1.558 | 5.9e-05 | 4 |
+| fs_hot_lo | 1.255 | 7.5e-05 | 4 |
+| fs_hot_hi | 1.506 | 8.1e-05 | 4 |
+| ss_cold_lowrc | 1.078 | 6.0e-04 | 4 |
+| ff_hot_highrc | 1.567 | 6.8e-05 | 4 |
+
+Every collapse row holds at every crossing, also at sf and 125 °C, where the monitor's static
+threshold lies under 1.0 V, because the fast-fall path asserts first.
+
+The power-up bench ran at every crossing at 1 V/ms and 1 V/µs with EN high (`signoff sim
+CROSS.toml powerup --corner ... --at rate=1k,1meg`, monitor extracted). Four runs at 1 V/ms did
+not finish: they ran at the lowest priority beside a full CI run and reached signoff's 30-minute
+limit, and were not run again.
+
+| crossing | highest RST_N/VDD to the trip (1 V/ms, 1 V/µs) | highest POR_N/VDD below the threshold | release edges |
+|---|---|---|---|
+| ss_hot_lo | timed out, 5.6e-05 | timed out, 8.7e-05 | timed out, 5 |
+| ss_cold_hi | timed out, 5.6e-02 | timed out, 5.7e-02 | timed out, 4 |
+| ff_cold_lo | timed out, 1.1e-04 | timed out, 8.0e-05 | timed out, 4 |
+| ff_hot_lo | timed out, 3.7e-05 | timed out, 6.3e-05 | timed out, 4 |
+| sf_cold_lo | 2.2e-05, 4.9e-02 | 6.0e-08, 5.5e-02 | 4, 4 |
+| fs_cold_lo | 1.4e-06, 7.0e-04 | 1.5e-07, 4.6e-02 | 4, 5 |
+| sf_hot_lo | 3.1e-05, 5.5e-05 | 3.2e-07, 5.9e-05 | 4, 4 |
+| sf_hot_hi | 3.1e-05, 5.5e-05 | 3.2e-07, 5.9e-05 | 4, 4 |
+| fs_hot_lo | 6.0e-05, 5.4e-05 | 5.0e-07, 9.3e-05 | 4, 0 |
+| fs_hot_hi | 6.0e-05, 5.4e-05 | 5.0e-07, 9.3e-05 | 4, 0 |
+| ss_cold_lowrc | 2.5e-05, 5.5e-02 | 1.2e-07, 5.7e-02 | 4, 4 |
+| ff_hot_highrc | 3.2e-05, 3.7e-05 | 3.4e-07, 6.2e-05 | 4, 4 |
+
+RST_N and POR_N stay under 10 % of VDD in every run that finished. The edge count is the bench's
+weak point at three crossings. At fs and 125 °C on the 1 V/µs ramp CMP comes up with VDD before
+0.8 V, so the deck finds no release reference and prints its failing 0, and at ss and 125 °C and
+at fs and −40 °C it counts an edge that falls inside the wake filter. The collapse bench already
+starts its count at the last of the CMP, OK and POR_N rises, or at PG's rise where that comes
+later. The power-up bench does not yet, and the item stands in `signoff/pending` as
+`powerup_crossings`.
+
 ## Static trips
 
 The trip bench takes each trip in three passes, the last at 25 mV/ms through a window of 15 mV.

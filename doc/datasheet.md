@@ -273,5 +273,6 @@ These stand in `signoff/pending`, and CI prints them.
 | item | figure | what remains |
 |---|---|---|
 | monitor at the skewed crossings | rising 0.944 V at sf, 125 °C and 1.642 V at fs, −40 °C, up to 1.528 V over 30 samples at ff, −40 °C | The window is 1.10 to 1.50 V. The NMOS reader and the PMOS level shift move apart in the skewed corners. The three sign-off corners and the other crossings hold it. |
+| power-up bench's edge count at the crossings | 0 edges at fs, 125 °C and 5 at ss, 125 °C and fs, −40 °C, on the 1 V/µs power-up | The bench counts from CMP's last rise only. RST_N and POR_N stay low up to the trip in every run. |
 | matching | trip σ of 18.0 mV over 300 samples at tt | The next step sets most of the hysteresis by a ratio in the divider and enlarges the matching areas. |
 | hysteresis under mismatch | 16.2 to 47.3 mV over 30 samples at tt | The specification bounds the hysteresis at the corners only. The load pairs' own mismatch sets each trip. Of three recorded load sizings the best held 24.9 to 43.6 mV but slowed the assertion to 1.70 µs and raised the current to 2.15 µA. |
