@@ -5,14 +5,21 @@ namespace eval stub_deck {
     variable cases [file join $root tests cases]
 }
 
+# Read a deck from the project
+proc stub_deck::read_deck {deck} {
+    variable root
+    set file [open [file join $root $deck]]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 # Copy a deck with a stub top in place of the macro, a stub buffer and the corner's supply.
 # Parameters are appended after the deck as signoff does, so the last .param wins.
 proc stub_deck::copy {deck top params folder} {
     variable root
     variable cases
-    set file [open [file join $root $deck]]
-    set text [read $file]
-    close $file
+    set text [read_deck $deck]
 
     set lines {}
     set stubbed 0
@@ -58,11 +65,8 @@ proc stub_deck::write {deck lines params folder} {
 
 # Copy a block deck, which lists its cells by name, with the stub cells ahead of its first line.
 proc stub_deck::copy_block {deck stub params folder} {
-    variable root
     variable cases
-    set file [open [file join $root $deck]]
-    set text [read $file]
-    close $file
+    set text [read_deck $deck]
     if {[regexp -line {^\.include\s+spice/bor_top\.spice\s*$} $text]} {
         error "$deck includes the top level, so it is no block deck"
     }
