@@ -27,33 +27,33 @@ C {sky130_fd_pr/pfet3_01v8.sym} 100 -450 0 0 {name=MTAIL1C W=5 L=2 body=VDD nf=1
 C {devices/lab_pin.sym} 120 -420 0 1 {name=l101 sig_type=std_logic lab=CS}
 C {devices/lab_pin.sym} 80 -450 0 0 {name=l102 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 120 -480 0 1 {name=l103 sig_type=std_logic lab=VDD}
-T {third unit: 3 Iref sets the decision time} 145 -462 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -150 0 0 {name=M11 W=10 L=5 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {third unit} 145 -462 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -150 0 0 {name=M11 W=40 L=2.5 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l8 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l9 sig_type=std_logic lab=CS}
-T {50 um2 for offset; weak inversion, well on CS} 45 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 -150 0 0 {name=M12 W=10 L=5 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {100 um2 for offset; wide and short for gm/Id near 18 at 0.5 uA; well on CS} 45 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 -150 0 0 {name=M12 W=40 L=2.5 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l10 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l11 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l12 sig_type=std_logic lab=CS}
 T {matches M11} 245 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 100 0 0 {name=M13 W=4.8 L=3 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 100 0 0 {name=M13 W=7.2 L=6 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {LVT keeps the pair out of triode at fs, 125 C; L 3 for speed} 45 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 100 0 0 {name=M14 W=4.8 L=3 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {regular VT at 43 um2 for matching} 45 88 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 100 0 0 {name=M14 W=7.2 L=6 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l16 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l17 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {matches M13} 245 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 400 100 0 0 {name=M5 W=9.6 L=3 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 100 0 0 {name=M5 W=14.4 L=6 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l19 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l20 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {2x M13: twice the load-stage current for speed} 445 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 100 0 0 {name=M6 W=9.6 L=3 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {2x M13: the load stage runs at twice the pair current} 445 88 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 100 0 0 {name=M6 W=14.4 L=6 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l22 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l23 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -64,33 +64,33 @@ C {devices/lab_pin.sym} 520 -270 0 1 {name=l25 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l26 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l27 sig_type=std_logic lab=VDD}
 T {LVT: headroom down to 1.2 V} 545 -312 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 -150 0 0 {name=M7 W=7.5 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 400 -150 0 0 {name=M7 W=2.5 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l28 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l29 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l30 sig_type=std_logic lab=C}
-T {regular VT in weak inversion: the off side stays off at 125 C} 445 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 600 -150 0 0 {name=M8 W=8.45 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {LVT in strong inversion, long and narrow: low gm/Id cuts the referred mismatch, and LVT keeps the headroom at ss, -40 C} 445 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 -150 0 0 {name=M8 W=2.81 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l31 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l32 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l33 sig_type=std_logic lab=C}
-T {alpha 1.127 sets the static hysteresis} 645 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 800 -150 0 0 {name=M9 W=8.45 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {alpha 1.124 sets the static hysteresis} 645 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -150 0 0 {name=M9 W=2.81 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l34 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l35 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l36 sig_type=std_logic lab=C}
 T {matches M8} 845 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -150 0 0 {name=M10 W=7.5 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -150 0 0 {name=M10 W=2.5 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l37 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l38 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1020 -180 0 1 {name=l39 sig_type=std_logic lab=C}
 T {matches M7} 1045 -162 0 0 0.18 0.18 {}
 T {second stage and output} 1180 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1200 -150 0 0 {name=M1 W=1.5 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1200 -150 0 0 {name=M1 W=0.5 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l40 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l41 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l42 sig_type=std_logic lab=C}
-T {regular VT, a fifth of M7: tracks the loads} 1245 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1400 -150 0 0 {name=M2 W=1.5 L=3 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {LVT like the loads and a fifth of their W/L: tracks them at a fifth of their current} 1245 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1400 -150 0 0 {name=M2 W=0.5 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -120 0 1 {name=l43 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l44 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1420 -180 0 1 {name=l45 sig_type=std_logic lab=C}
@@ -131,3 +131,40 @@ C {devices/lab_pin.sym} 1420 -270 0 1 {name=l64 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l65 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1420 -330 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {L 1 cuts off-leakage at 125 C} 1445 -312 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8.sym} -200 -700 0 0 {name=MTAIL1D W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -670 0 1 {name=ltD1 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} -220 -700 0 0 {name=ltD2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -180 -730 0 1 {name=ltD3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -700 0 0 {name=MTAIL1E W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -670 0 1 {name=ltE1 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=ltE2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 -730 0 1 {name=ltE3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -700 0 0 {name=MTAIL1F W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -670 0 1 {name=ltF1 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} 180 -700 0 0 {name=ltF2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 220 -730 0 1 {name=ltF3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -700 0 0 {name=MTAIL1G W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -670 0 1 {name=ltG1 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} 380 -700 0 0 {name=ltG2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 420 -730 0 1 {name=ltG3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -700 0 0 {name=MTAIL1H W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -670 0 1 {name=ltH1 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} 580 -700 0 0 {name=ltH2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 620 -730 0 1 {name=ltH3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -700 0 0 {name=MTAIL1I W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -670 0 1 {name=ltI1 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} 780 -700 0 0 {name=ltI2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 820 -730 0 1 {name=ltI3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -700 0 0 {name=MTAIL1J W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -670 0 1 {name=ltJ1 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} 980 -700 0 0 {name=ltJ2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1020 -730 0 1 {name=ltJ3 sig_type=std_logic lab=VDD}
+T {units four to twelve: 12 Iref buys back the speed that the larger pair, mirrors and loads cost} -200 -800 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 -700 0 0 {name=MTAIL1K W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -670 0 1 {name=ltK1 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} 1180 -700 0 0 {name=ltK2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1220 -730 0 1 {name=ltK3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1400 -700 0 0 {name=MTAIL1L W=5 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -670 0 1 {name=ltL1 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} 1380 -700 0 0 {name=ltL2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1420 -730 0 1 {name=ltL3 sig_type=std_logic lab=VDD}
