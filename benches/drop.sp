@@ -3,12 +3,14 @@ drop: reset assertion on a fast supply drop
 .include benches/fixture.spice
 .param en_at=5u en_off=1 vref_v=0.4 clk_at=2u
 .param t_bottom={40u + (vdd - 1.5)/1k} t_back={40u + 2*(vdd - 1.5)/1k}
-.param t_drop={t_back + 180u} t_low={t_drop + (vdd - 1.2)/1meg} t_end={t_drop + 10u}
+.param floor_v=1.2
+.param t_drop={t_back + 180u} t_low={t_drop + (vdd - floor_v)/1meg} t_end={t_drop + 10u}
 
 * find the trip on a slow dip from the corner supply, hold it while reset is released,
-* then fall at 1 V/us to 1.2 V
-vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t_bottom} 1.5 {t_back} {vdd} {t_drop} {vdd} {t_low} 1.2 {t_end} 1.2)
-.tran 20n {t_end}
+* then fall at 1 V/us to the floor and stay there
+vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t_bottom} 1.5 {t_back} {vdd} {t_drop} {vdd} {t_low} {floor_v}
++ {t_end} {floor_v})
+.tran 20n {t_end} 0 1u
 
 .control
 set num_threads=1
@@ -48,7 +50,7 @@ if t_trip = 0 or released < 0.9 or t_rst_low = 0
 end
 let cmp_us = (t_cmp_low - t_cross)*1e6
 let ok_us = (t_ok_low - t_cross)*1e6
-if t_cmp_low = 0
+if t_trip = 0 or released < 0.9 or t_cmp_low = 0
   let cmp_us = 1000
 end
 if t_ok_low = 0
