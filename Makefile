@@ -13,7 +13,7 @@ CORNER ?= tt
 export PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all views layout picture curves sim unit test clean
+.PHONY: all views layout picture curves mismatch sim unit test clean
 
 all: views layout
 	signoff sim signoff/bor.toml brownout --corner tt
@@ -57,6 +57,13 @@ curves: views layout
 	signoff sim signoff/bor.toml wake --corner tt --out $(CURVES)/wake
 	signoff sim signoff/bor.toml idd --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.9,1.98 --out $(CURVES)/idd
 	python3 scripts/curves.py $(CURVES) doc
+
+# 300 fixed-seed samples of the trip bench at tt, summed up in build/mismatch/summary.md
+MISMATCH := build/mismatch
+mismatch: views layout
+	signoff sim signoff/bor.toml trip --corner tt --samples 300 --out $(MISMATCH)
+	tclsh scripts/mismatch.tcl $(MISMATCH)/spec/trip > $(MISMATCH)/summary.md
+	cat $(MISMATCH)/summary.md
 
 sim: views layout
 	signoff sim signoff/bor.toml $(BENCH) --corner $(CORNER)
