@@ -58,12 +58,14 @@ curves: views layout
 	signoff sim signoff/bor.toml idd --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.9,1.98 --out $(CURVES)/idd
 	python3 scripts/curves.py $(CURVES) doc
 
-# 300 fixed-seed samples of the trip bench at tt, summed up in build/mismatch/summary.md
+# 300 fixed-seed samples of the trip bench at tt, summed up in build/mismatch/summary.md and
+# drawn in doc/mismatch.png
 MISMATCH := build/mismatch
 mismatch: views layout
 	signoff sim signoff/bor.toml trip --corner tt --samples 300 --out $(MISMATCH)
 	tclsh scripts/mismatch.tcl $(MISMATCH)/spec/trip > $(MISMATCH)/summary.md
 	cat $(MISMATCH)/summary.md
+	python3 scripts/mismatch_plot.py $(MISMATCH)/spec/trip doc/mismatch.png
 
 sim: views layout
 	signoff sim signoff/bor.toml $(BENCH) --corner $(CORNER)
