@@ -2,12 +2,12 @@
 
 # device sizes (um)
 set w_tail1 5;      set l_tail1 2
-set w_pair 40;      set l_pair 2.5
+set w_pair 34;      set l_pair 2.94
 set w_diode 7.2;    set l_mirror 6
 set w_mirror 14.4
 set w_tail2 2;      set l_tail2 2
 set w_load_diode 2.5
-set w_load_cross 2.81
+set w_load_cross 2.8
 set l_load 15
 set l_dummy 3
 set w_stage 0.5;    set l_stage 15

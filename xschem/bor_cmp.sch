@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 120 -420 0 1 {name=l101 sig_type=std_logic lab=CS}
 C {devices/lab_pin.sym} 80 -450 0 0 {name=l102 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 120 -480 0 1 {name=l103 sig_type=std_logic lab=VDD}
 T {third unit} 145 -462 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -150 0 0 {name=M11 W=40 L=2.5 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -150 0 0 {name=M11 W=34 L=2.94 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l8 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l9 sig_type=std_logic lab=CS}
-T {100 um2 for offset; wide and short for gm/Id near 18 at 0.5 uA; well on CS} 45 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 -150 0 0 {name=M12 W=40 L=2.5 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {100 um2 for offset; W/L 11.6 keeps it out of triode at fs, 125 C; well on CS} 45 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 -150 0 0 {name=M12 W=34 L=2.94 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l10 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l11 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l12 sig_type=std_logic lab=CS}
@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 420 -120 0 1 {name=l28 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l29 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l30 sig_type=std_logic lab=C}
 T {LVT in strong inversion, long and narrow: low gm/Id cuts the referred mismatch, and LVT keeps the headroom at ss, -40 C} 445 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 -150 0 0 {name=M8 W=2.81 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 -150 0 0 {name=M8 W=2.8 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l31 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l32 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l33 sig_type=std_logic lab=C}
-T {alpha 1.124 sets the static hysteresis} 645 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -150 0 0 {name=M9 W=2.81 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {alpha 1.12 sets the static hysteresis} 645 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -150 0 0 {name=M9 W=2.8 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l34 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l35 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l36 sig_type=std_logic lab=C}
