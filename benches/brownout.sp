@@ -6,10 +6,14 @@ brownout: dip below the falling trip and release again
 * wake at the corner supply, dip to 1.5 V and back at 3 V/ms
 vdd vdd 0 pwl(0 {vdd} 180u {vdd} {180u+(vdd-1.5)/3k} 1.5 {180u+2*(vdd-1.5)/3k} {vdd})
 
+* Integrate with Gear, because trapezoidal steps longer than about 20 ns ring across the fast PG
+* edge and can flip the sequencer's flops.
+.option method=gear
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(rst_n) v(xdut.cmp) v(xdut.ok) v(xdut.pg) v(xdut.rdy)
-tran 20n 560u
+tran 20n 560u 0 1u
 
 * find the release after the dip
 let t_bottom = 180u+(v(vdd)[0]-1.5)/3k

@@ -9,7 +9,8 @@ collapse: supply collapse and return at 1 V/us
 * release reset at the corner supply, fall to floor_v, rest, return and hold for the next release
 * ngspice reads floor as its function, so the bottom is floor_v.
 vdd vdd 0 pwl(0 {vdd} {t_fall} {vdd} {t_bottom} {floor_v} {t_bottom + rest} {floor_v} {t_top} {vdd} {t_end} {vdd})
-.tran 20n {t_end}
+* Hold steps at 20 ns, because longer steps move the assertion on the 1 V/us fall by up to 45 mV.
+.tran 20n {t_end} 0 20n
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ rinn inn_s inn 10k
 vinp inp_s 0 pwl(0 {v_rest} {settle} {v_rest} {settle + 1u} {r_lo} {t1} {r_lo} {t2} {r_hi} {t3} {f_hi}
 + {t4} {f_hi} {t5} {f_lo} {t6} {f_lo})
 rinp inp_s inp 10k
-.tran 50n {t6}
+.tran 50n {t6} 0 200n
 
 .control
 set num_threads=1

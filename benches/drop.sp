@@ -10,7 +10,9 @@ drop: reset assertion on a fast supply drop
 * then fall at 1 V/us to the floor and stay there
 vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t_bottom} 1.5 {t_back} {vdd} {t_drop} {vdd} {t_low} {floor_v}
 + {t_end} {floor_v})
-.tran 20n {t_end} 0 1u
+* Hold steps at 20 ns, because longer steps move the reset's timing on the 1 V/us fall by up to
+* 50 ns.
+.tran 20n {t_end} 0 20n
 
 .control
 set num_threads=1

@@ -12,12 +12,15 @@ rvref vref_s vref 10k
 
 * clock, 32 kHz with 16 ns edges at the driver's supply, 1 kOhm source
 * Each edge has a corner every 1 ns so that ngspice steps through the switching of the hd cells
-* instead of across it.
-vclk_unit clk_unit 0 pwl(0n 0 1n 0.0625 2n 0.125 3n 0.1875 4n 0.25 5n 0.3125 6n 0.375 7n 0.4375
-+ 8n 0.5 9n 0.5625 10n 0.625 11n 0.6875 12n 0.75 13n 0.8125 14n 0.875 15n 0.9375 16n 1
-+ 15625n 1 15626n 0.9375 15627n 0.875 15628n 0.8125 15629n 0.75 15630n 0.6875 15631n 0.625
-+ 15632n 0.5625 15633n 0.5 15634n 0.4375 15635n 0.375 15636n 0.3125 15637n 0.25 15638n 0.1875
-+ 15639n 0.125 15640n 0.0625 15641n 0 31.25u 0) r=0 td={clk_at}
+* instead of across it. The pattern starts 1 us ahead of its first rising edge, so clk_at must be
+* at least 1 us. ngspice sets no breakpoint at the end of the first period, and with the period
+* ending on a rising edge its first step could cross the corners of that edge.
+vclk_unit clk_unit 0 pwl(0 0 1000n 0 1001n 0.0625 1002n 0.125 1003n 0.1875 1004n 0.25
++ 1005n 0.3125 1006n 0.375 1007n 0.4375 1008n 0.5 1009n 0.5625 1010n 0.625 1011n 0.6875
++ 1012n 0.75 1013n 0.8125 1014n 0.875 1015n 0.9375 1016n 1 16625n 1 16626n 0.9375 16627n 0.875
++ 16628n 0.8125 16629n 0.75 16630n 0.6875 16631n 0.625 16632n 0.5625 16633n 0.5 16634n 0.4375
++ 16635n 0.375 16636n 0.3125 16637n 0.25 16638n 0.1875 16639n 0.125 16640n 0.0625 16641n 0
++ 31.25u 0) r=0 td={clk_at - 1u}
 bclk clk_s 0 v = v(vdd_drv)*v(clk_unit)
 rclk clk_s clk 1k
 

@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(rst_n)
-tran 20n 420u
+* Step at most 200 ns, because 1 us steps raised the means by up to 0.2 %.
+tran 20n 420u 0 200n
 
 * means over two whole clock periods, released and in power-down
 let idd = -i(vdd)

@@ -7,7 +7,7 @@ lowhold: reset held at a steady low rail
 * supply, where reset must be released so that a dead macro cannot pass
 vdd vdd 0 pwl(0 1.2 156.25u 1.2 166.25u 1.3 322.5u 1.3 332.5u 1.4 488.75u 1.4 498.75u 1.5 655u 1.5
 + 665u {vdd} 860u {vdd})
-.tran 20n 860u
+.tran 20n 860u 0 1u
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ lowrail: reset held between 1.2 V and the falling trip
 
 * 0 V to the corner supply and back to 1.2 V at 1 V/ms, enabled throughout
 vdd vdd 0 pwl(0 0 {t_peak} {vdd} {t_end} 1.2)
-.tran 20n {t_end}
+.tran 20n {t_end} 0 200n
 
 .control
 set num_threads=1

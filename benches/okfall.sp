@@ -9,7 +9,7 @@ okfall: OK's fall on a fast supply drop
 * while OK rises and reset is released, then fall at 1 V/us to 0.9 V
 * The dip ends at 1.1 V because OK's threshold lies as low as 1.21 V (ff_hot).
 vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t_bottom} 1.1 {t_back} {vdd} {t_drop} {vdd} {t_low} 0.9 {t_end} 0.9)
-.tran 20n {t_end}
+.tran 20n {t_end} 0 1u
 
 .control
 set num_threads=1

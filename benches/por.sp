@@ -14,7 +14,7 @@ cwire_por por_n 0 50f
 * 0 V up to the corner supply at 1 V/ms, hold 50 us, down to 0.7 V at 1 V/ms
 .param t_top={vdd/1k} t_hold={t_top + 50u} t_end={t_hold + (vdd - 0.7)/1k}
 vdd vdd 0 pwl(0 0 {t_top} {vdd} {t_hold} {vdd} {t_end} 0.7)
-.tran 100n {t_end}
+.tran 100n {t_end} 0 100n
 
 .control
 set num_threads=1

@@ -9,7 +9,10 @@ powerup: ramp up from a discharged macro, hold, and a slow ramp down
 * EN follows VDD, or stays low throughout with en_high=0. EN starts at 1 ns, because the
 * fixture's EN source warns of a repeated time point when it starts at 0.
 vdd vdd 0 pwl(0 0 {t_top} {vdd} {t_hold} {vdd} {t_end} 0.9)
-.tran 20n {t_end}
+* Integrate with Gear, because trapezoidal steps longer than about 20 ns ring across the fast PG
+* edge and can flip the sequencer's flops.
+.option method=gear
+.tran 20n {t_end} 0 1u
 
 .control
 set num_threads=1
@@ -69,13 +72,20 @@ if t_por_rise = 0 or t_por_fall = 0
 end
 
 * find the highest POR_N/VDD on the way up, from 0.8 V to 20 mV below its rise
+* The highest ratio can lie at the window's end, where POR_N nears its rise. Take that end by
+* interpolation as well, because the last step inside the window may stop up to 1 us short.
 let por_ratio = v(por_n)/(v(vdd) + 1u)
 let por_frac = 1
 if por_rise_v > 0.82
   let por_to = (por_rise_v - 0.02)/rate
   let por_up = 1
+  let por_end = 1
   meas tran por_up max por_ratio from=$&up_from to=$&por_to
+  meas tran por_end find por_ratio at=$&por_to
   let por_frac = por_up
+  if por_end > por_frac
+    let por_frac = por_end
+  end
 end
 if por_frac < 0
   let por_frac = 0

@@ -4,12 +4,13 @@ ripple: comparator output under supply ripple just above the trip
 .param en_at=5u en_off=1 vref_v=0.4 clk_at=2u
 .param level=1.5 ripple_on=0
 .param t_level={40u + (vdd - level)/1k} t_stop={80u + (vdd - level)/1k + 20u*ripple_on}
-.param t_step={20n - 15n*ripple_on}
+* Step at most 1 us on the ramp and 5 ns under the ripple.
+.param t_step={20n - 15n*ripple_on} t_max={ripple_on > 0.5 ? t_step : 1u}
 
 * 1 V/ms from the corner supply to the level, settle, then 25 mV of 10 MHz ripple
 vdd_ramp vdd_base 0 pwl(0 {vdd} 40u {vdd} {t_level} {level})
 vdd_ripple vdd vdd_base sin(0 {0.025*ripple_on} 10meg {80u + (vdd - level)/1k})
-.tran {t_step} {t_stop}
+.tran {t_step} {t_stop} 0 {t_max}
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ foreach level 0 1
               alterparam cs_frac=$n
               reset
               save i(vsense) i(vprobe) v(vdd) v(xcmp.a) v(xcmp.b) v(xcmp.c) v(xcmp.d) v(xcmp.n1) v(xcmp.cs) v(vbp) v(vbn)
-              tran 10n 20u
+              tran 10n 20u 0 100n
 
               * starting state at 0 and 10 ns
               meas tran a_start find v(xcmp.a) at=10n

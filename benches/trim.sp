@@ -12,7 +12,7 @@ trim: static falling trip at every trim code
 
 * wake at the corner supply, then down through a window round the trip at the pass's rate
 vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t1} {f_top} {t2} {f_lo} {t3} {f_lo})
-.tran 500n {t3}
+.tran 500n {t3} 0 1u
 
 .control
 set num_threads=1

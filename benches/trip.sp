@@ -11,7 +11,7 @@ trip: static falling and rising trips
 * wake at the corner supply, then through a window round each trip at the pass's rate
 vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t1} {f_hi} {t2} {f_lo} {t3} {f_lo - 0.02} {t4} {r_lo} {t5} {r_hi}
 + {t6} {r_hi})
-.tran 100n {t6}
+.tran 100n {t6} 0 1u
 
 .control
 set num_threads=1

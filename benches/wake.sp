@@ -12,7 +12,8 @@ vprobe iprobe 0 0.9
 .control
 set num_threads=1
 save v(vdd) v(rst_n) v(xdut.cmp) v(xdut.pg) i(vprobe)
-tran 20n 70u
+* Hold steps at 20 ns, because longer steps move the bias start-up by up to 40 ns.
+tran 20n 70u 0 20n
 
 * comparator valid: last rise of its output
 let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)

@@ -16,7 +16,7 @@ rinn inn_s inn 10k
 vinp inp_s 0 pwl(0 {vfall + overdrive} {step_at} {vfall + overdrive} {step_at + 10n} {vfall - overdrive})
 rinp inp_s inp 10k
 binp_mid inp_mid 0 v = v(inp) - {vfall}
-.tran 10n {step_at + 20u}
+.tran 10n {step_at + 20u} 0 100n
 
 .control
 set num_threads=1

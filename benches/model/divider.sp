@@ -13,7 +13,7 @@ vtrim1 trim1_s 0 {bit1*vblock}
 rtrim1 trim1_s trim1 10k
 vtrim0 trim0_s 0 {bit0*vblock}
 rtrim0 trim0_s trim0 10k
-.tran 100n 20u
+.tran 100n 20u 0 1u
 
 .control
 set num_threads=1
