@@ -237,7 +237,69 @@ and B took the assertion past the locked 2 µs. Attempt 2 moved the loads toward
 and lost the hysteresis itself. Attempt 3 bought the speed back with a larger mirror ratio and
 held every sample and corner, but its assertion is 1.70 µs against the 1.6 µs design target that
 leaves room for the locked 2 µs, and it raised the macro's active current at tt from 1.80 to
-2.15 µA. The present sizes stay, and the item stays in `signoff/pending` with these figures.
+2.15 µA. The present sizes stayed then, and the item stood in `signoff/pending` with these
+figures. The resize of the next section closed it (own row `hysteresis_mismatch`).
+
+## Comparator resized for matching
+
+Over 300 fixed-seed samples at tt the comparator above gave σ 18.0 mV of falling trip at VDD and
+σ 9.2 mV of hysteresis, against 10 and 3 mV aimed at. The sizings below were tried on a scratch
+netlist of the core with estimated wiring (50 fF on A and B, 40 fF on C, 30 fF on N11, N12 and
+CS, and half of that in the mismatch runs of the old sizes and of attempt 1), in the core bench over 30 samples at tt and in the drop bench on a fall from 1.98 V to
+1.45 V at ss_cold (`signoff sim X.toml core --corner tt --samples 30` and `signoff sim X.toml
+drop --corner ss_cold --at vdd=1.98 --at floor_v=1.45`, scratch configurations with the bias,
+clamp and monitor extracted). Figures at the core's input are about a quarter of those at VDD.
+The old sizes gave σ 4.27 mV of falling trip and 8.7 mV of hysteresis with σ 2.36 mV at the
+input, and CMP fell 1.92 µs after VDD passed 50 mV below the trip.
+
+| attempt | change from the old sizes | falling trip σ | hysteresis, σ | CMP fall |
+|---|---|---|---|---|
+| 1 | pair 20/5, nfet_01v8 mirrors 7.2/6 and 14.4/6 | 2.66 mV | 10.2 mV, 2.49 mV | 2.94 µs, mirrors alone |
+| 2 | attempt 1 with regular loads 7.5/12 and 8.45/12 (four times the area, four times the inversion level), mirror ratio 3 | 1.94 mV | 12.2 mV, 0.90 mV | 4.16 µs |
+| 3 | attempt 1 with LVT loads 6/15 and 7.44/15, LVT M1 and M2 | 2.01 mV | 18.6 mV, 1.08 mV | 4.90 µs |
+| 4 | pair 40/2.5, attempt 3's loads at 2.5/15 and 2.85/15, ten tail units | 1.79 mV | 9.5 mV, 0.41 mV | 1.17 µs |
+| 5 | attempt 4 with M1 and M2 at 0.5/15 and twelve tail units (kept, with the pair of the next section) | 1.66 mV | 8.6 mV, 0.51 mV | 1.31 µs |
+
+Attempt 1 showed where the matching came from and what the speed cost. The regular-VT mirrors
+took the trip's σ from 4.27 to 2.66 mV, but their gates load N11 and N12 with about 1 pF that
+only the pair's current drives. Single changes to the old sizes in the same drop run gave 1.94 µs
+with the pair alone at 20/5, 1.14 µs with six tail units and 1.46 µs with a mirror ratio of 4, so
+current buys the speed back.
+
+Attempt 2 narrowed the hysteresis spread, but at ss_cold a regular pfet_01v8 load needs about
+1.2 V of VSG at its current, so the low node sat at 0.01 V with M5 in triode and the load stage had
+no headroom left at 1.45 V. Attempt 3 used LVT loads in strong inversion instead. Their
+hysteresis is nearly flat with temperature (18.6, 17.1 and 16.6 mV at tt, ss_cold and ff_hot)
+and its spread is 6 % of its value, but CMP fell only after 4.9 µs. A probe of A, B and C showed
+why: with B high the load-stage tail is diode-connected, so C sits one LVT threshold under VDD
+and must be charged through a tail that is barely on once VDD is at 1.45 V. A tail of 10/1 or
+30/1 instead of 2/2 changed nothing. Attempt 4 took the pair to 40/2.5, for the most gm/Id at its
+current, and bought the speed back with ten tail units, which also runs the loads deeper in
+strong inversion. It met every aim, but the macro drew 5.93 µA at tt against the locked 6 µA,
+because the LVT second-stage pair at 1.5/3 runs at the loads' VSG and carried three times a
+load's current. M1 and M2 are now 0.5/15, a fifth of the loads' W/L as before, and twelve tail
+units restore the speed (attempt 5, 4.39 and 4.71 µA at tt at 1.71 and 1.98 V). α was then set on the trip bench with the core
+drawn: 1.128 gave 33.3 mV at tt, and 1.124 (M8 and M9 2.81/15) gave 31.9 mV before the pair
+changed again (next section).
+
+## Hysteresis over 50 mV at fs, 125 °C with the wide pair
+
+With the pair at 40/2.5 the drawn core met every aim at the three corners, but the trip bench at
+the crossings gave 55.6 mV of hysteresis at fs, 125 °C (1.71 and 1.98 V alike) against 25.9 to
+33.2 mV at the other eleven, and 30 samples there spanned 47.2 to 61.6 mV with σ 16.1 mV on the
+falling trip (`signoff sim CROSS.toml trip --corner fs_hot_lo --samples 30`, the scratch crossing
+configuration of `doc/crossings.md`). The end of a trip run there put CS at 0.587 V and N11 at
+0.559 V, so the pair ran with 28 mV of VSD, deep in triode. The regular-VT diodes need about
+0.56 V at 0.5 µA when the NMOS is fast and hot, while the slow LVT pair at 125 °C lifts CS only
+0.18 V above its gate. In triode the pair's gm/Id falls, which widens the hysteresis and lets the
+mirrors' mismatch through.
+
+On the scratch netlist with estimated wiring, wider mirrors (14.4/3 and 28.8/3, or 14.4/6 and
+28.8/6) and LVT mirrors all lowered the NMOS diode voltage but cut the hysteresis at ff_hot to
+12.8 to 18.6 mV, because the mirrors' output conductance then pulls both folds in. A narrower
+pair raises CS instead: 32/3.125 gave 37.9 mV at fs, 125 °C and 22.8 mV at ff_hot, and 34/2.94
+gave 41.6 and 23.8 mV. The pair is now 34/2.94 with α = 1.12 (M8 and M9 2.80/15), which gives
+31.4, 29.9 and 24.0 mV at tt, ss_cold and ff_hot and 43.5 mV at fs, 125 °C with the core drawn.
 
 ## Reset released on the return from a supply collapse
 
