@@ -1,20 +1,6 @@
 # Model bench
 
-# Read "name = value" lines. ngspice prints each pass's measure and the deck echoes the final
-# value last, so the last line of a name counts. Every name must appear, always with a number.
-proc measures {text names} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} continue
-        if {$name ni $names} continue
-        if {![string is double -strict $value]} {error "$name is not a number: $value"}
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {error "$name was not printed"}
-    }
-    return $found
-}
+source [file join [file dirname [info script]] measures.tcl]
 
 # Take k at code 4 and the ratio's fall per code from codes 3 and 5.
 proc divider_params {values} {
@@ -59,13 +45,6 @@ proc monitor_params {values} {
 proc trip_error {model transistors} {
     if {$model <= 0 || $transistors <= 0} {error "a falling trip was not found"}
     return [expr {($model - $transistors) * 1000.0}]
-}
-
-proc read_text {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
 }
 
 proc write_text {path text} {

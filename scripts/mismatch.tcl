@@ -1,5 +1,7 @@
 # Mismatch summary of the trip bench
 
+source [file join [file dirname [info script]] .. benches measures.tcl]
+
 namespace eval mismatch {
     # figure, unit scale for printing, lower and upper window (empty for none)
     variable figures {
@@ -15,27 +17,14 @@ proc mismatch::read_sample {log_file} {
     if {![file readable $log_file]} {
         error "no readable log at $log_file"
     }
-    set handle [open $log_file]
-    set text [read $handle]
-    close $handle
-
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set values [dict create]
+    set names {}
     foreach {name unit low high} $figures {
-        foreach line [split $text \n] {
-            if {![regexp "^$name = " $line]} {
-                continue
-            }
-            if {![regexp "^$name = (\\S+)\\s*$" $line -> value] || ![regexp $number $value]} {
-                error "garbled line in $log_file: [string trim $line]"
-            }
-            dict set values $name [expr {double($value)}]
-        }
-        if {![dict exists $values $name]} {
-            error "$name missing from $log_file"
-        }
+        lappend names $name
     }
-    return $values
+    if {[catch {measures [read_text $log_file] $names} values]} {
+        error "$log_file: $values"
+    }
+    return [dict map {name value} $values {expr {double($value)}}]
 }
 
 # Read every sample folder of a run, in the order of their sample numbers

@@ -66,11 +66,11 @@ tcltest::test reversed-extremes {least and greatest of the reversed run} -body {
 # Bad input
 tcltest::test missing-figure {a sample without its hysteresis fails} -body {
     summary_of mismatch_missing
-} -returnCodes error -match glob -result {hyst_mv missing from *tt_sample_2/run.log}
+} -returnCodes error -match glob -result {*/mismatch_missing/tt_sample_2/run.log: hyst_mv was not printed}
 
 tcltest::test garbled-figure {a garbled value fails} -body {
     summary_of mismatch_garbled
-} -returnCodes error -match glob -result {garbled line in *: vtrip_rise = 1.6x4}
+} -returnCodes error -match glob -result {*/mismatch_garbled/tt_sample_2/run.log: vtrip_rise is not a number: 1.6x4}
 
 tcltest::test no-samples {a run with no sample folders fails} -body {
     summary_of mismatch_empty
