@@ -6,7 +6,9 @@ once it worked. Each finding below gives the failing case worked through, its se
 that went into the design, the row or run that covers it, and where it stands now. Rows 1 to 12
 are findings on the plan, 13 comes from a second review of the plan, 14 to 16 are changes that the
 design work made to it, 17 to 27 are findings on the first circuit, 28 to 32 are findings on the
-drawn macro, and 33 to 36 are changes made while the findings on the first circuit were closed.
+drawn macro, 33 to 36 are findings on the macro with its supply monitor, 37 to 41 are findings on
+the plan of the next steps, D1 to D4 are changes made while the findings on the first circuit
+were closed, and D5 comes from the crossing runs of the comparator resized for matching.
 Figures come from the full run ``signoff run signoff/bor.toml`` of 2026-12-25, with the comparator
 core extracted from its layout, unless a row names another run.
 Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
@@ -26,11 +28,11 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        about 25 mV of trip σ at VDD, so one of 30 samples fails the ±50 mV window with 32 to
        74 % odds.
      - serious
-     - Pair 10/5 (50 µm²) a device. The mirrors are now nfet_01v8_lvt 4.8/3 and 9.6/3 and the loads
-       regular pfet_01v8 7.5/3 and 8.45/3 (see rows 24 and 33).
+     - Pair 34/2.94 (100 µm²) a device, nfet_01v8 mirrors 7.2/6 and 14.4/6, and
+       pfet_01v8_lvt loads 2.5/15 and 2.80/15 in strong inversion (rows 30, 32 and 39). The
+       earlier sizes are in rows 24 and D1.
      - ``trip_fall_mismatch``
-     - Met at tt: 30 samples from 1.561 to 1.631 V, σ 16.3 mV at VDD. The shorter mirrors of
-       row 33 raised σ from 12.2 mV.
+     - Met at tt: 30 samples from 1.584 to 1.611 V, σ 7.2 mV at VDD (run of 2026-12-26).
    * - 2
      - 50 µm² divider units give 2.4 to 2.9 pF of string, 0.8 to 1.5 µs of tap lag at
        1 V/µs, and the drop misses 2 µs at ss_cold.
@@ -68,9 +70,11 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        hysteresis falls to about 8 mV at VDD.
      - serious
      - Loads long and narrow, W/L near 1/8, and α set from runs at all three corners. That did
-       not hold statically (row 24). The loads are now regular-VT in weak inversion.
+       not hold statically in weak inversion (row 24). The loads are now LVT at W/L 1/6 in strong
+       inversion, where the off side is off at every corner.
      - ``hysteresis`` at ff_hot
-     - Met: static hysteresis 41.8 mV at ff_hot and 39 to 43 mV at the hot crossings.
+     - Met: static hysteresis 24.0 mV at ff_hot and 43.5 mV at fs, 125 °C (run of
+       2026-12-26).
    * - 6
      - low_rail reads about 1.0 whatever the design, because RST_N falls after CMP inside a
        window that ends at the trip.
@@ -89,10 +93,11 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - At ss_cold the VDS differences between T5 and T6 and across the load pairs pull both
        trips in by up to 17 %.
      - serious
-     - T5, T6 L = 5 µm, loads L = 14 µm, α from the corner runs. The loads are now 7.5/3 and
-       8.45/3 regular-VT, and the mirrors L = 3 µm (rows 24 and 33).
+     - T5, T6 L = 5 µm, loads L = 14 µm, α from the corner runs. The mirrors are now L = 6 µm
+       and the loads L = 15 µm (row 39). Shorter mirrors pulled the folds in again (the failure
+       notes give 12.8 mV at ff_hot with L = 3 µm).
      - ``hysteresis`` at ss_cold
-     - Met: static hysteresis 23.4 mV at ss_cold and 23 to 25 mV at the cold crossings.
+     - Met: static hysteresis 29.9 mV at ss_cold (run of 2026-12-26).
    * - 9
      - At ss_cold OK could rise at 1.25 V with CMP wrongly high up to 1.33 V, a release too
        short for low_rail to see.
@@ -135,7 +140,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        1.55 V, against its 1.0 µs share.
      - serious
      - Loads 25 µm² at the same W/L and a third tail unit (300 nA). The redesign of row 24
-       replaced these loads, and rows 33 and 35 restored the speed.
+       replaced these loads, and rows D1 and D3 restored the speed.
      - ``assert_delay``, ``trip_fall_mismatch``
      - Met: see row 20.
    * - 15
@@ -159,7 +164,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - serious
      - A glitch filter on PG that needs no bias: CMP and OK must both hold high for about 4 µs
        (2.9 MΩ res_high_po into a 2 pF MIM, emptied at once when either falls). A timer fed from
-       VBP failed first (row 34), and a 0.73 MΩ, 1 pF filter let a 0.63 µs pulse through at fs,
+       VBP failed first (row D2), and a 0.73 MΩ, 1 pF filter let a 0.63 µs pulse through at fs,
        −40 °C and 1.2 V.
      - own row ``wake_low_pg``
      - Met: highest PG/VDD at 1.2 and 1.5 V at most 0.0011 at the three corners and 0.0015 at
@@ -191,7 +196,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        at ss_cold from 1.98 V) before the core was drawn.
      - ``assert_delay`` (both supplies)
      - Met on the extracted core: 1.42 µs at ss_cold from 1.98 V, 1.23 µs from 1.71 V. Extraction
-       first took it to 1.91 µs (row 33).
+       first took it to 1.91 µs (row D1).
    * - 21
      - Hysteresis spread at the window's edge: the first circuit's 30 samples at ss_cold spanned
        26.1 to 48.9 mV on the 1 V/ms ramp.
@@ -276,10 +281,13 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Hysteresis spread under mismatch set by the load area: 16.2 to 47.3 mV over 30 samples
        at tt.
      - serious for a product
-     - Next step: most of the hysteresis set by a ratio in the divider, with a small internal
-       fold left in the comparator.
-     - key-less items ``hysteresis_mismatch`` and ``matching_next_step`` in ``signoff/pending``
-     - Open.
+     - The divider ratio was dropped (row 38). The loads are now pfet_01v8_lvt 2.5/15 and
+       2.80/15 in strong inversion, whose low gm/Id cuts the referred mismatch by more than
+       their area would (1.7 times the old area, not four times: regular-VT loads at four times
+       the area ran out of headroom at ss_cold). Row 39 gives the rest of the resize.
+     - own row ``hysteresis_mismatch``, ``make mismatch``
+     - Closed: 30 samples span 27.2 to 36.6 mV, and 300 samples have a mean of 31.28 mV and a σ of 1.91 mV, from 26.38 to 38.09 mV (``make
+       mismatch`` of 2026-12-26).
    * - 31
      - The dips that the macro ignores were not stated.
      - moderate
@@ -291,11 +299,93 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - The trip's spread over 300 fixed-seed samples at tt has grown to σ 18.0 mV, with 3 samples
        outside 1.55 to 1.65 V, while the 30 samples of the locked row all pass.
      - serious for a product
-     - Next step: σ of the trip at the input back to 2.5 mV with regular-VT mirrors and larger
-       matching areas, the speed bought back by current.
-     - key-less item ``matching_next_step`` in ``signoff/pending``
-     - Open.
+     - Regular-VT mirrors at three times their area, the pair at 100 µm² a device, and twelve
+       tail units to buy back the speed (row 39).
+     - ``make mismatch``, ``trip_fall_mismatch``
+     - Closed: 300 samples give σ 6.84 mV at VDD (1.7 mV at the input), from 1.5834 to
+       1.6204 V, none outside 1.55 to 1.65 V (``make mismatch`` of 2026-12-26).
    * - 33
+     - A fast droop that ends above the window resets the macro: from 1.98 V at ff_hot, VDD
+       falling at 10 V/µs or in 10 ns to 1.66 V and resting 2 µs pulls RST_N and POR_N to 0.
+     - moderate
+     - The monitor's fast-fall path must only hasten a decision on level, so that no droop that
+       ends at 1.65 V or higher asserts reset.
+     - own bench ``droop`` and row ``droop_hold`` (not built yet)
+     - Open. It belongs to the monitor's next step.
+   * - 34
+     - The monitor's threshold overlaps the brown-out window at fs, −40 °C (1.604 to 1.671 V
+       rising over 30 samples) and falls to 0.944 V at sf, 125 °C.
+     - serious for a product
+     - A rising threshold that follows one device type and is flat in temperature.
+     - key-less item ``monitor_crossings`` in ``signoff/pending``
+     - Open. It belongs to the monitor's next step.
+   * - 35
+     - CI took 43 to 57 minutes, because every deck capped ngspice's step at its ``.tran`` step
+       (lowrail crossed 2.6 ms in 20 ns steps).
+     - serious
+     - Each deck sets a maximum step fitted to its slowest event, and the decks whose figures
+       time a microsecond event keep 20 ns. The clock pattern starts 1 µs ahead of its first
+       edge, and brownout and powerup integrate with Gear, because longer steps let the
+       sequencer release early.
+     - the run time of ``.ci/run`` on a clean clone, recorded in the README; both columns in
+       ``doc/crossings.md``
+     - Met: 27 minutes on 8 cores. The benches' CPU time fell from 12,318 to 4,481 s on
+       the same design, and no figure moved by more than its resolution.
+   * - 36
+     - No row timed the comparator once the monitor's fast path asserted the drop bench's fall,
+       and CMP took 2.07 µs at ss_cold from 1.98 V to a 1.45 V floor.
+     - serious
+     - Own row on CMP's own fall from 1.71 and 1.98 V to 1.45 V, held. The comparator's speed
+       came back with current while its devices grew (row 39).
+     - own row ``assert_shallow``
+     - Met at the three corners: CMP falls 1.11 to 1.29 µs at tt, 1.18 to 1.40 µs at ss_cold and
+       1.19 to 1.38 µs at ff_hot after VDD passes 50 mV below the trip (the old comparator took
+       2.06 µs at ss_cold from 1.98 V on the same bench). At fs, 125 °C, a crossing, it misses
+       with 2.44 and 2.85 µs (row D5).
+   * - 37
+     - A level-only rule for fast edges would lose ``collapse_assert`` and ``ok_fall``, which
+       rest on the monitor's depth path today.
+     - serious
+     - A depth path between 0.35 and 0.60 V at every corner and crossing, or a fast edge that
+       boosts a level decision.
+     - own rows ``droop_hold``, ``collapse_assert`` and ``ok_fall``
+     - Open. It belongs to the monitor's next step.
+   * - 38
+     - A hysteresis centre of 35 mV at tt would break the core's locked row at ff_hot, because
+       the fold scaled every corner together.
+     - serious
+     - Centre at 31 to 33 mV at tt and σ of the hysteresis at most 3 mV. The long LVT loads in
+       strong inversion make the fold nearly flat in temperature, so ff_hot now sits below tt.
+     - ``core_hysteresis``, own row ``hysteresis_mismatch``
+     - Met: 31.4 mV at tt, 29.9 mV at ss_cold and 24.0 mV at ff_hot; ``core_hysteresis`` 8.30, 7.88 and 6.57 mV.
+   * - 39
+     - The named changes did not close the matching aims: the LVT pair alone gave 2.18 mV of
+       trip σ at the input.
+     - serious for the matching step
+     - Pair 34/2.94 (100 µm²), nfet_01v8 mirrors 7.2/6 and 14.4/6 (three times their area),
+       pfet_01v8_lvt loads 2.5/15 and 2.80/15 in strong inversion, second stage 0.5/15, and
+       twelve tail units to buy back the speed. The stretch row prints unmet.
+     - ``make mismatch`` (300 samples at tt), ``trip_fall_mismatch``, own row
+       ``hysteresis_mismatch``, key-less item ``stretch_current``
+     - Met: over 300 samples σ 6.84 mV on the falling trip and 1.91 mV on the hysteresis, centred
+       at 31.28 mV. ``idd_active_worst`` prints 6.73 µA at ff_hot (4.44 µA at tt against the locked 6 µA).
+   * - 40
+     - The comparator's own assertion row judged on RST_N would time the fast path, which
+       fires after 0.3 V at ff_hot.
+     - moderate
+     - ``assert_shallow`` is judged on CMP from trip − 50 mV and prints 1000 µs when CMP never
+       falls, when the trip is missing or when reset was not released before the drop.
+     - own row ``assert_shallow``
+     - Met (row 36).
+   * - 41
+     - With the top drawn, a listed parent would hide its children's schematics, so two planted
+       faults and the sequencer's netlist would no longer reach the rows.
+     - serious
+     - ``divider_unit`` patches layout and schematic alike, ``seq_three_edges`` rebuilds the
+       flow and the top, and the flow's final netlist becomes the sequencer's.
+     - faults caught on the whole extraction
+     - Open. It belongs to the whole macro's layout.
+   * - D1
      - Design work: the first drawn core slowed the drop to 1.91 µs at ss_cold from 1.98 V
        (1.55 µs on the schematic) and cut the hysteresis by 12 % (21.2 mV at ss_cold).
      - serious
@@ -305,7 +395,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - ``assert_delay``, ``hysteresis``
      - Met: 1.42 µs and 23.4 mV at ss_cold. The mirrors' smaller
        area raised the trip's σ (row 1).
-   * - 34
+   * - D2
      - Design work: a wake timer charged from VBP (0.14 and 0.3 pF MIM) reached its threshold in
        1 µs, because the start-up kick drives VBP to 0.33 V (0.54 V settled) and raises every
        copy of the reference some forty-fold.
@@ -313,7 +403,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Replaced by the bias-free glitch filter of row 17.
      - ``wake_low_pg``
      - Met.
-   * - 35
+   * - D3
      - Design work: the regular-VT loads swing A and B further, and the drop took 1.74 µs at tt
        from 1.98 V on the schematic. The LVT second-stage pair drew 0.6 µA more on the loads'
        larger VSG.
@@ -322,7 +412,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        W/L.
      - ``assert_delay``, ``idd_active``
      - Met: 1.20 µs at tt, 1.80 µA.
-   * - 36
+   * - D4
      - Design work: at ss, −40 °C and 1.98 V the brownout deck counted three edges. PG rose while
        CLK was high, and the first dfrtp_1, with D tied high, showed a one at Q as soon as its
        reset was released.
@@ -330,3 +420,16 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - The first stage takes PG as its D, so the count no longer depends on the clock's phase.
      - ``function``, own row ``enable_release``
      - Met: 4 at every corner and crossing.
+   * - D5
+     - Design work: at fs, 125 °C, a crossing that the three corners leave out, VDD falling at
+       1 V/µs from 1.71 or 1.98 V to 1.45 V and held there took CMP low 2.44 and 2.85 µs after
+       VDD passed 50 mV below the trip, against the 2 µs of ``assert_shallow``. From 1.71 V the
+       monitor's fast-fall path does not fire, so RST_N took 2.44 µs too. The LVT pair works in
+       triode there, about 30 mV under its sources, over regular-VT NMOS diodes at 0.55 V.
+     - serious
+     - Not made yet: headroom under the pair (mirrors with a lower gate voltage, or a pair with
+       a higher threshold), weighed against the matching of rows 30 and 32.
+     - crossing runs of the drop bench with a 1.45 V floor, ``doc/crossings.md``, section "The
+       resized comparator at the crossings"
+     - Open, listed as ``shallow_crossings`` in ``signoff/pending``. The three corners hold
+       ``assert_shallow`` (1.40 µs at worst) and the other crossings at most 1.69 µs.

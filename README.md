@@ -5,7 +5,8 @@ designed at transistor level on the sky130A PDK. It asserts the active-low reset
 falls through 1.60 V and releases it four 32 kHz clock cycles after VDD has risen back through the
 rising trip, 20 to 50 mV higher. A supply monitor that needs no bias holds reset through a
 collapse of the rail and drives a power-on reset output POR_N, also with EN low. The macro draws
-about 1.8 µA while it watches and about 35 nA in power-down, most of it the monitor's. The
+about 4.4 µA while it watches and about 35 nA in power-down, most of it the monitor's. Over 300
+mismatch samples the falling trip has a σ of 7 mV and the hysteresis a σ of 2 mV. The
 comparator uses a self-biased load-stage tail, whose PMOS tail takes its gate from the
 comparator's own node B instead of a second bias. The comparator core, the bias, the clamp and the
 monitor are drawn in Magic, and every trip and response figure is taken with their extracted
@@ -36,7 +37,8 @@ netlists.
 ## Results
 
 Every figure below comes from `signoff run signoff/bor.toml` through `.ci/run` on a clean clone,
-run on 2026-12-26, with bor_bias, bor_cmp, bor_clamp and bor_por extracted from their layouts
+run on 2026-12-26 (27 min 14 s of wall time on 8 cores, both configurations SIGNOFF PASS), with
+bor_bias, bor_cmp, bor_clamp and bor_por extracted from their layouts
 (wiring capacitance) and the divider and sequencer simulated from their schematics with the kit's
 devices ("extracted" in the last column). Rows marked (own) are the project's own. Trip figures
 are static and taken at trim code 4, before trim. The corners are tt (1.8 V, 27 °C), ss_cold (ss,
@@ -46,55 +48,70 @@ the worst.
 
 | row | what | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.601 V | 1.605 V | 1.596 V | extracted |
-| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.560 to 1.631 V | – | – | extracted |
-| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.632 V | 1.628 V | 1.638 V | extracted |
-| `hysteresis` | static rising less falling trip | 20 to 50 mV | 30.6 mV | 23.4 mV | 41.8 mV | extracted |
+| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.601 V | 1.602 V | 1.605 V | extracted |
+| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.584 to 1.611 V | – | – | extracted |
+| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.632 V | 1.631 V | 1.629 V | extracted |
+| `hysteresis` | static rising less falling trip | 20 to 50 mV | 31.4 mV | 29.9 mV | 24.0 mV | extracted |
+| `hysteresis_mismatch` (own) | the same, 30 fixed-seed mismatch samples | 20 to 50 mV | 27.2 to 36.6 mV | – | – | extracted |
 | `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | extracted |
-| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 0.35 µs | 0.54 µs | 0.24 µs | extracted |
-| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 9.1e-4 | 6.4e-4 | 4.1e-5 | extracted |
-| `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 0.98 µs | 1.12 µs | 0.78 µs | extracted |
-| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 9.6e-6 | 1.1e-4 | 1.2e-5 | extracted |
-| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 6.29 µs | 7.31 µs | 5.12 µs | extracted |
-| `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9997 | 0.9994 | 0.9998 | extracted |
-| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 1.82 µA | – | – | extracted |
-| `idd_pd` | VDD current, EN low | at most 100 nA | 34.6 nA | – | – | extracted |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 0.35 µs | 0.54 µs | 0.25 µs | extracted |
+| `assert_shallow` (own) | trip − 50 mV to CMP low at 1 V/µs to a 1.45 V floor, from 1.71 and 1.98 V | at most 2 µs | 1.29 µs | 1.40 µs | 1.38 µs | extracted |
+| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 9.2e-4 | 6.7e-4 | 4.9e-5 | extracted |
+| `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 2.71 µs | 1.36 µs | 3.66 µs | extracted |
+| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 4.1e-5 | 1.3e-4 | 6.0e-5 | extracted |
+| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 7.17 µs | 8.33 µs | 5.84 µs | extracted |
+| `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9993 | 0.9977 | 0.9998 | extracted |
+| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 4.44 µA | – | – | extracted |
+| `idd_pd` | VDD current, EN low | at most 100 nA | 35.9 nA | – | – | extracted |
 | `function_tt` | CLK rising edges from release to RST_N rising | 4 | 4 | – | – | extracted |
 | `function` | the same at every corner | 4 | 4 | 4 | 4 | extracted |
-| `idd_active_worst` | VDD current, enabled (stretch) | at most 3 µA | 1.95 µA | 1.48 µA | 2.68 µA | extracted |
+| `idd_active_worst` | VDD current, enabled (stretch, unmet) | at most 3 µA | 4.69 µA | 3.12 µA | 6.73 µA | extracted |
 | `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 | extracted |
-| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 3.5e-5 | 2.5e-5 | 1.9e-5 | extracted |
+| `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 3.6e-5 | 2.3e-5 | 1.8e-5 | extracted |
 | `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.2e-3 | 1.5e-3 | 1.2e-3 | extracted |
-| `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 8.6e-4 | 8.7e-4 | 9.1e-4 | extracted |
+| `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 8.6e-4 | 8.7e-4 | 6.4e-4 | extracted |
 | `enable_release` (own) | CLK rising edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 | extracted |
 | `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.33 V | 1.41 V | 1.26 V | extracted |
 | `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low, from 1.71 and 1.98 V | at most 1.5 µs | 0.09 µs | 0.27 µs | −0.06 µs | extracted |
-| `collapse_assert` (own) | VDD at which RST_N falls below 10 % of VDD on a 1 V/µs fall to 0 V | at least 1.0 V | 1.29 V | 1.11 V | 1.55 V | extracted |
-| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests of 1 and 20 µs | at most 0.1 | 5.7e-5 | 2.7e-4 | 7.2e-5 | extracted |
+| `collapse_assert` (own) | VDD at which RST_N falls below 10 % of VDD on a 1 V/µs fall to 0 V | at least 1.0 V | 1.29 V | 1.11 V | 1.53 V | extracted |
+| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests of 1 and 20 µs | at most 0.1 | 5.8e-5 | 8.7e-5 | 7.3e-5 | extracted |
 | `collapse_release` (own) | CLK rising edges from the release after each of those returns to RST_N rising | 4 | 4 | 4 | 4 | extracted |
-| `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs from 0 V | at most 0.1 | 9.0e-5 | 0.055 | 4.4e-5 | extracted |
+| `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs from 0 V | at most 0.1 | 6.1e-5 | 0.055 | 6.5e-5 | extracted |
 | `powerup_release` (own) | CLK rising edges from the release on both power-ups to RST_N rising | 4 | 4 | 4 | 4 | extracted |
-| `por_low` (own) | highest POR_N/VDD from 0.8 V to 20 mV below the monitor's threshold, both power-ups, EN high and low | at most 0.1 | 8.4e-5 | 0.054 | 6.1e-5 | extracted |
+| `por_low` (own) | highest POR_N/VDD from 0.8 V to 20 mV below the monitor's threshold, both power-ups, EN high and low | at most 0.1 | 7.2e-5 | 0.055 | 6.0e-5 | extracted |
 | `por_rise` (own) | monitor's rising threshold, 1 V/ms | 1.10 to 1.50 V | 1.329 V | 1.402 V | 1.189 V | extracted |
 | `por_rise_mismatch` (own) | the same, 30 fixed-seed mismatch samples | 1.10 to 1.50 V | 1.271 to 1.359 V | – | – | extracted |
 | `por_fall` (own) | monitor's falling threshold, 1 V/ms | at least 1.05 V | 1.257 V | 1.332 V | 1.133 V | extracted |
 | `por_hysteresis` (own) | monitor's rising less falling threshold | at least 20 mV | 71.7 mV | 70.3 mV | 56.1 mV | extracted |
 | `por_idd` (own) | monitor's own current at the corner supply | at most 200 nA | 28.5 nA | 24.7 nA | 55.1 nA | extracted |
-| `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.2 mV | 6.4 mV | 11.2 mV | extracted |
+| `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.3 mV | 7.9 mV | 6.6 mV | extracted |
 | `trim_monotonic` (own) | falling trip rises with every trim code | 1 | 1 | 1 | 1 | extracted |
-| `trim_step_min`, `trim_step_max` (own) | trip steps between neighbouring codes | 10 to 20 mV | 14.07 to 15.74 mV | 14.12 to 15.80 mV | 13.99 to 15.65 mV | extracted |
-| `model_trip` | model's falling trip less the transistors' | ±10 mV | −0.84 mV | −0.88 mV | −0.78 mV | model and extracted |
+| `trim_step_min`, `trim_step_max` (own) | trip steps between neighbouring codes | 10 to 20 mV | 14.08 to 15.76 mV | 14.10 to 15.79 mV | 14.08 to 15.76 mV | extracted |
+| `model_trip` | model's falling trip less the transistors' | ±10 mV | −0.73 mV | −0.67 mV | −0.78 mV | model and extracted |
 | `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | 0, 0 | – | – | RTL |
 | `seq_route`, `seq_setup`, `seq_hold` | sequencer's stock flow, slow and fast corners, 5 % derate | 0 violations, slack ≥ 0 | 0, 8.82 ns, 0.50 ns | – | – | routed |
 
 CMP never read falsely high above 0.5 V on the lowrail ramp at these corners, so `ok_margin` is
 OK's own rising threshold there. The 30 mismatch samples at tt have a standard deviation of
-16.7 mV on the falling trip, and their static hysteresis spans 16.2 to 47.3 mV (see
-`signoff/pending`).
+7.2 mV on the falling trip and 2.1 mV on the hysteresis. The longer `make mismatch` run below
+gives the spread that a product sees. The stretch row `idd_active_worst` is unmet, because the
+comparator buys back with current the speed that its matching areas cost (see `signoff/pending`).
+
+| 300 samples at tt (`make mismatch`) | mean | σ | least | greatest | outside the window |
+|---|---|---|---|---|---|
+| falling trip, 1.55 to 1.65 V | 1.6008 V | 6.84 mV | 1.5834 V | 1.6204 V | 0 |
+| rising trip, at most 1.70 V | 1.6321 V | 6.88 mV | 1.6124 V | 1.6498 V | 0 |
+| hysteresis, 20 to 50 mV | 31.28 mV | 1.91 mV | 26.38 mV | 38.09 mV | 0 |
+
+![Distributions over 300 mismatch samples](doc/mismatch.png)
 
 The monitor shortened two figures that the comparator and the detector used to carry alone. On
 the drop bench's 1 V/µs fall to 1.2 V the monitor's fast-fall path asserts reset within 0.54 µs,
-ahead of the comparator's 1.0 to 1.5 µs. On the okfall bench LOW empties the detector's node X,
+ahead of the comparator. The comparator's own speed is therefore held by `assert_shallow`, the
+same bench with a 1.45 V floor, judged on CMP so that no fast path downstream of it can time
+itself. CMP falls 1.11 to 1.40 µs after VDD passes 50 mV below the trip. At fs and 125 °C,
+a crossing outside the three corners, it takes 2.44 and 2.85 µs, which stands open in
+`signoff/pending` (`doc/crossings.md`). On the okfall bench LOW empties the detector's node X,
 so OK falls with the monitor. Where the fast-fall path fires first, that is before VDD reaches
 OK's threshold, hence the negative figure at ff_hot. The detector's own pull-down is as slow as
 before.
@@ -124,7 +141,11 @@ Debian packages it finds missing and stops when a tool that Debian does not carr
 
 `make sim BENCH=trip CORNER=ss_cold` runs one bench at one corner while you design. `make curves`
 reruns the benches behind the datasheet's curves and redraws them in `doc/` (about 10 minutes).
-`make unit` runs only the unit tests.
+`make mismatch` runs the trip bench over 300 fixed-seed mismatch samples at tt, writes the mean,
+σ, extremes and the counts outside each window of the falling trip, the rising trip and the
+hysteresis to `build/mismatch/summary.md`, and redraws `doc/mismatch.png` (about 40 minutes on 8
+cores). `make unit` runs only the unit tests. The curves and the mismatch run need matplotlib
+for `python3`, which CI does not install because no check uses them.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending` with its reason, and exits 0. SIGNOFF FAIL
@@ -178,10 +199,12 @@ less at tt and ss_cold, and does when it lasts 3 µs. From 1.98 V at ff_hot even
 
 ![bor_cmp layout](doc/bor_cmp.png)
 
-`layout/bor_cmp.tcl` draws bor_cmp from the kit's device generators in Magic (70 × 35 µm). The
-input pair is split into four units a device on a common centroid with dummies, in its own n-well
-strapped to CS. The NMOS mirrors share one interdigitated row inside a p-tap ring, and the load
-stage sits in an n-well tied to C.
+`layout/bor_cmp.tcl` draws bor_cmp from the kit's device generators in Magic (125 × 43 µm). The
+input pair is split into four units of 10/2.5 a device on a common centroid with dummies, in its
+own n-well strapped to CS. The NMOS mirrors share one interdigitated row of 3.6/6 units inside a
+p-tap ring, and the long LVT loads (L = 15 µm) sit in a mirror-symmetric row, M8 M7 M10 M9 between
+two dummies, in an n-well tied to C. The twelve tail units share the VDD row with the load-stage
+tail and the park switches.
 
 `layout/bor_bias.tcl` (186 × 32 µm) and `layout/bor_clamp.tcl` (185 × 33 µm) draw the bias and the
 clamp the same way. Their poly resistors (four and sixteen straight units of 180 µm) set the width
@@ -207,8 +230,8 @@ committed.
 | `spice/bor_top.spice` | top level |
 | `layout/` | Magic scripts of the drawn cells, their shared drawing procedures and the core's picture script |
 | `rtl/bor_seq.sv` | release sequencer |
-| `scripts/` | sequencer synthesis (Yosys), its SPICE writer (Tcl), the monitor's schematic writer (Tcl) and the datasheet's curves (Python) |
-| `benches/` | ngspice testbenches, one per figure group, their shared fixture, and the command benches of the model, the sequencer and its flow |
+| `scripts/` | sequencer synthesis (Yosys), its SPICE writer (Tcl), the monitor's schematic writer (Tcl), the mismatch summary (Tcl), and the datasheet's curves and mismatch distributions (Python) |
+| `benches/` | ngspice testbenches, one per figure group, their shared fixture and figure reader, and the command benches of the model, the sequencer and its flow |
 | `signoff/` | configurations, the locked limits (exact copies) and the pending list |
 | `tests/` | unit tests of the benches' parsers and their inputs (`cases/`), and the planted faults (`faults/`), each a patch that is applied to a copy |
 | `doc/` | datasheet and its curves, design review table, design failure notes, crossing runs and the layout picture |

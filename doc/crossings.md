@@ -28,6 +28,10 @@ the other blocks as schematics.
 
 ## Results
 
+The tables of this section were run before the comparator was resized for matching. The section
+"The resized comparator at the crossings" below gives the trips, tail start-up and assertion
+times of the resized comparator.
+
 Trips, assertion and tail start-up:
 
 | crossing | falling trip (V) | rising trip (V) | hysteresis (mV) | assertion delay (µs) | tail_start |
@@ -75,6 +79,75 @@ locked corners cannot hold these crossings, so these recorded runs are what cove
 OK rises for good at 1.454 V at sf, −40 °C, 4 mV above the 1.45 V that the plan aimed at. The
 `ok_margin` and `low_hold` rows hold there, because CMP is valid well below it. At the fast and
 hot crossings OK rises below 1.21 V and does not fall again above the deck's 1.2 V floor.
+
+## The resized comparator at the crossings
+
+After the comparator was resized for matching, the trip, tailstart and drop benches were run again
+at the twelve crossings, from a clean build of the project with the bias, core, clamp and monitor
+extracted, on 2026-12-26:
+
+    signoff sim CROSS.toml trip tailstart --corner CROSSINGS --samples 0 -j 4
+    signoff sim CROSS.toml drop --corner CROSSINGS --samples 0 --at vdd=1.71,1.98 --at floor_v=1.2,1.45 -j 4
+
+with CROSSINGS the list at the top of this file (8 and 36 minutes of wall time). The drop bench
+sets its own starting supply, so the crossings that differ only in supply give the same drop
+figures. `delay_us` is the locked `assert_delay` figure (RST_N, floor 1.2 V) and `cmp_fall_us` with
+a 1.45 V floor the own row `assert_shallow` (CMP), both from VDD passing 50 mV below the trip.
+
+| crossing | falling trip (V) | rising trip (V) | hysteresis (mV) | tail_start | RST_N, floor 1.2 V, from 1.71 and 1.98 V (µs) | CMP, floor 1.45 V, from 1.71 and 1.98 V (µs) |
+|---|---|---|---|---|---|---|
+| ss_hot_lo | 1.6016 | 1.6326 | 31.0 | 0.9996 | 0.32, 0.04 | 1.12, 1.29 |
+| ss_cold_hi | 1.6015 | 1.6314 | 29.9 | 0.9990 | 0.65, 0.17 | 1.04, 1.24 |
+| ff_cold_lo | 1.6030 | 1.6300 | 26.9 | 0.9987 | 0.37, 0.10 | 1.12, 1.35 |
+| ff_hot_lo | 1.6053 | 1.6286 | 23.3 | 0.9994 | 0.25, −0.01 | 1.32, 1.54 |
+| sf_cold_lo | 1.6018 | 1.6313 | 29.4 | 0.9990 | 0.40, 0.12 | 0.98, 1.15 |
+| fs_cold_lo | 1.6031 | 1.6297 | 26.6 | 0.9988 | 0.48, 0.15 | 1.15, 1.41 |
+| sf_hot_lo | 1.6009 | 1.6336 | 32.7 | 0.9995 | 0.26, −0.00 | 1.07, 1.24 |
+| sf_hot_hi | 1.6009 | 1.6336 | 32.7 | 0.9995 | 0.26, −0.00 | 1.07, 1.24 |
+| fs_hot_lo | 1.5948 | 1.6382 | 43.5 | 0.9995 | 0.28, 0.03 | **2.44, 2.85** |
+| fs_hot_hi | 1.5948 | 1.6382 | 43.5 | 0.9995 | 0.28, 0.03 | **2.44, 2.85** |
+| ss_cold_lowrc | 1.6015 | 1.6314 | 29.9 | 0.9997 | 0.78, 0.18 | 0.89, 1.06 |
+| ff_hot_highrc | 1.6057 | 1.6284 | 22.7 | 0.9988 | 0.24, −0.02 | 1.46, 1.69 |
+
+Every trip, hysteresis, tail start-up and `assert_delay` figure holds its limit at every
+crossing. The hysteresis spans 22.7 to 43.5 mV, against 23.4 to 43.3 mV before the resize, but it
+is now narrowest at the fast hot crossings, and at ss and sf it moves by at most 3.3 mV between
+−40 and 125 °C.
+A negative delay means that the monitor's fast-fall path pulled RST_N low before VDD reached 50 mV
+below the trip.
+
+The comparator's own assertion misses its 2 µs at fs and 125 °C: CMP falls 2.44 µs after VDD
+passes 50 mV below the trip from 1.71 V and 2.85 µs from 1.98 V. From 1.71 V the fall to 1.45 V is
+too shallow for the monitor's fast-fall path, so RST_N also falls 2.44 µs after that point. The
+locked corners do not reach this crossing (ff_hot gives 1.38 µs). It stands in `signoff/pending`
+as `shallow_crossings`.
+
+The cause was read from the node voltages of the core at fs_hot_lo and at ss_cold_hi, from
+1.71 V to the 1.45 V floor. The decks of those two runs were copied, given a `wrdata` of the
+core's nodes, and run with ngspice's `ngbehavior=hsa` as signoff runs them; they printed the same
+2.44 and 1.04 µs. Without that setting the fs run printed 2.59 µs, so these slow crossings of A and
+B move by some 0.15 µs with the simulator's settings.
+
+| node at VDD 1.45 V, 0.5 µs after the floor | fs, 125 °C | ss, −40 °C |
+|---|---|---|
+| pair sources CS (V) | 0.577 | 1.013 |
+| NMOS mirror gates N11, N12 (V) | 0.543, 0.549 | 0.606, 0.634 |
+| source-drain voltage of the pair (mV) | 33, 28 | 407, 379 |
+| A and B cross, after the floor (µs) | 1.91 | 0.69 |
+| CMP at half of VDD, after the floor (µs) | 2.36 | 0.94 |
+
+At fs and 125 °C the LVT pair needs only about 0.2 V of source-gate voltage at its 0.37 to
+0.40 V inputs, while the regular-VT NMOS diodes under it stand at 0.55 V, so the pair works in
+triode with about 30 mV across it. Its drain currents then follow that small voltage as much as
+its gates, and the difference that reaches the mirrors is small (N11 and N12 6 mV apart, against
+28 mV at ss and −40 °C), so the load stage regenerates from a small imbalance: A and B cross
+1.91 µs after the floor instead of 0.69 µs. The widest static hysteresis, 43.5 mV at this
+crossing, is likely a sign of the same lost gain; that was not run apart. The cure is headroom under the pair at a hot fast NMOS and slow PMOS. Mirrors with a lower gate
+voltage, wider or LVT, were tried on the hysteresis at this crossing and cut the hysteresis at
+ff_hot to 12.8 to 18.6 mV (failure notes, section "Hysteresis over 50 mV at fs, 125 °C with the
+wide pair"). A pair of higher threshold at the same area, or a short cascode under the pair,
+would not load the folds; each changes the matching that the 300-sample run records, so it is
+left for the next change of the core with its own mismatch run.
 
 ## Supply monitor
 
@@ -190,18 +263,43 @@ The core's own bench was checked the same way at 20 and 10 V/s on its input
 
 ## Mismatch runs
 
-The static hysteresis is widest at fs and 125 °C and narrowest at the cold crossings. Thirty
-fixed-seed samples at each of the two extremes (`signoff sim CROSS.toml trip --corner
-fs_hot_lo,ff_cold_lo --samples 30`) gave:
+`make mismatch` ran the trip bench over 300 fixed-seed samples at tt, with the bias, core, clamp
+and monitor extracted, in 50 minutes beside other runs (296 minutes of CPU). `scripts/mismatch.tcl`
+wrote the table below, and `scripts/mismatch_plot.py` drew `doc/mismatch.png`.
+
+| figure | samples | mean | σ | least | greatest | window | below | above |
+|---|---|---|---|---|---|---|---|---|
+| falling trip | 300 | 1.6008 V | 6.84 mV | 1.5834 V | 1.6204 V | 1.55 to 1.65 V | 0 | 0 |
+| rising trip | 300 | 1.6321 V | 6.88 mV | 1.6124 V | 1.6498 V | at most 1.70 V | 0 | 0 |
+| hysteresis | 300 | 31.28 mV | 1.91 mV | 26.38 mV | 38.09 mV | 20 to 50 mV | 0 | 0 |
+
+The aims were σ of the falling trip at most 10 mV and σ of the hysteresis at most 3 mV with its
+centre at 31 to 33 mV, and all three are met. Before the resize the same run gave σ 18.0 mV on
+the trip, with 3 samples outside its window, and hysteresis from 5.3 to 51.7 mV with σ 9.2 mV.
+
+Before the resize the static hysteresis was narrowest at ff, −40 °C, 1.71 V and widest at fs,
+125 °C, 1.71 V, and thirty fixed-seed samples were run at those two crossings from the project
+root with the extracted core (`signoff sim CROSS.toml trip --corner ff_cold_lo,fs_hot_lo
+--samples 30 -j 3`, 32 minutes beside other runs). With the resized comparator the nominal
+crossing runs (section "The resized comparator at the crossings" above) put the narrowest
+hysteresis at ff, 125 °C, 1.98 V with high poly resistance and capacitance, so thirty samples
+were also run there (`signoff sim CROSS.toml trip --corner ff_hot_highrc --samples 30 -j 4`,
+8 minutes, summed up by `tclsh scripts/mismatch.tcl` on its run folder):
 
 | crossing | falling trip (V) | hysteresis (mV) |
 |---|---|---|
-| fs_hot_lo | 1.554 to 1.627, σ 17.0 mV | 27.3 to 60.0, σ 8.1 |
-| ff_cold_lo | 1.564 to 1.635, σ 16.6 mV | 8.5 to 40.3, σ 7.9 |
+| ff_cold_lo | 1.586 to 1.613, mean 1.602, σ 7.3 mV | 22.3 to 32.8, mean 27.0, σ 2.4 |
+| fs_hot_lo | 1.567 to 1.612, mean 1.594, σ 10.2 mV | 38.7 to 48.7, mean 43.6, σ 2.3 |
+| ff_hot_highrc | 1.5875 to 1.6166, mean 1.6044, σ 7.4 mV | 20.41 to 25.60, mean 22.81, σ 1.16 |
 
-The falling trip stays inside its window, but the hysteresis leaves 20 to 50 mV in both runs. The
-load pairs' own mismatch sets each trip, and larger loads would cost assertion speed. The item
-stands in `signoff/pending` as `hysteresis_mismatch`.
+Every sample stays inside 1.55 to 1.65 V and 20 to 50 mV. At ff_hot_highrc the least sample
+is 0.4 mV inside the window: its mean less three σ is 19.3 mV, so a longer run there would be
+expected to put a few samples in a thousand below 20 mV. That crossing lies outside the locked
+corners and no row judges samples there. Before the resize the same runs gave
+1.564 to 1.635 V and 8.5 to 40.3 mV at ff_cold_lo, and 1.554 to 1.627 V and 27.3 to 60.0 mV at
+fs_hot_lo, with σ near 17 mV on the trip and 8 mV on the hysteresis. The wider pair first tried
+in the resize gave 47.2 to 61.6 mV at fs_hot_lo (failure notes, section "Hysteresis over 50 mV at
+fs, 125 °C with the wide pair").
 
 The OK margin was run the same way at tt (`signoff sim signoff/bor.toml lowrail --corner tt
 --samples 30`). In no sample did CMP read falsely high above 0.5 V on the way up, so the margin
@@ -221,3 +319,346 @@ The same benches were run at the same crossings on the schematic before the core
 the earlier mirrors (L = 5 µm) and α = 1.113. Every row held then, with the hysteresis at 24.1 to
 41.2 mV and the assertion delay at most 1.39 µs. The 1.6 µs that the plan kept for extraction was
 met with a worst of 1.55 µs at ss_cold from 1.98 V.
+
+## Step limits of the testbenches
+
+The testbenches in `benches/` simulate the whole macro, its four sky130_fd_sc_hd flip-flops
+included, through supply ramps of up to 3 ms while the 32 kHz clock runs. When `.tran` gives no
+maximum step, ngspice caps every step at TSTEP as soon as TSTEP is below a fiftieth of the run, so
+the decks used to cross millisecond ramps in 20 ns steps. Every deck now sets its own maximum step
+(TMAX, the fourth argument of `.tran`). The clock's corners and the truncation error still set the
+small steps at the edges.
+
+### Step limits
+
+| Deck | Before | After | Reason |
+|---|---|---|---|
+| trip.sp | `.tran 100n {t6}` | `.tran 100n {t6} 0 1u` | trips on ramps of 25 V/s to 2 V/ms, CMP read alone |
+| trim.sp | `.tran 500n {t3}` | `.tran 500n {t3} 0 1u` | the same ramps, clock held low |
+| model/trip.sp | `.tran 100n {t6}` | `.tran 100n {t6} 0 1u` | the same ramps |
+| model/divider.sp | `.tran 100n 20u` | `.tran 100n 20u 0 1u` | static divider |
+| okfall.sp | `.tran 20n {t_end}` | `.tran 20n {t_end} 0 1u` | 1 V/ms dip, OK's own edge times the 1 V/µs fall |
+| lowhold.sp | `.tran 20n 860u` | `.tran 20n 860u 0 1u` | steady levels |
+| brownout.sp | `tran 20n 560u` | `tran 20n 560u 0 1u`, Gear | 3 V/ms dip, counts clock edges |
+| powerup.sp | `.tran 20n {t_end}` | `.tran 20n {t_end} 0 1u`, Gear | 1 V/ms and 1 V/µs ramps, counts clock edges |
+| lowrail.sp | `.tran 20n {t_end}` | `.tran 20n {t_end} 0 200n` | 1 V/ms ramps, glitch at the monitor's switching |
+| idd.sp | `tran 20n 420u` | `tran 20n 420u 0 200n` | means over two clock periods |
+| core.sp | `.tran 50n {t6}` | `.tran 50n {t6} 0 200n` | input ramps of 20 V/s, 1 µV figures |
+| ripple.sp | `.tran {t_step} {t_stop}` | `.tran {t_step} {t_stop} 0 {t_max}` | 1 µs on the ramp pass, 5 ns under the 10 MHz ripple |
+| tailstart.sp | `tran 10n 20u` | `tran 10n 20u 0 100n` | start-up within the first microsecond |
+| model/delay.sp | `.tran 10n {step_at + 20u}` | `.tran 10n {step_at + 20u} 0 100n` | decision of about 4 µs after a 10 ns step |
+| por.sp | `.tran 100n {t_end}` | `.tran 100n {t_end} 0 100n` | monitor's slow fall |
+| drop.sp | `.tran 20n {t_end}` | `.tran 20n {t_end} 0 20n` | reset timed on a 1 V/µs fall |
+| collapse.sp | `.tran 20n {t_end}` | `.tran 20n {t_end} 0 20n` | assertion on a 1 V/µs collapse |
+| wake.sp | `tran 20n 70u` | `tran 20n 70u 0 20n` | bias start-up within microseconds |
+
+The last four decks keep the step they had, because their figures time events of a few
+microseconds. At 1 µs steps the monitor's falling threshold in por.sp moved by 1.2 mV. At 50 ns or
+1 µs steps, with either integration method, drop.sp moved the reset's timing by up to 50 ns and
+collapse.sp moved the assertion by up to 45 mV. A run of drop.sp at 5 ns gave 0.159 µs and
+0.005 µs at ss_cold and ff_hot with VDD at 1.98 V, against 0.148 µs and −0.010 µs at 20 ns, so
+these figures carry about 15 ns of numerical error even at the old step. At 1 µs steps lowrail.sp
+missed the 1 mV glitch on RST_N that the monitor's switching causes on the way down, and idd.sp
+raised its means by up to 0.2 %. Both take 200 ns. core.sp moved by 21 µV at 1 µs and by at most
+2.4 µV at 200 ns.
+
+powerup.sp now also takes the window's end of POR_N/VDD by interpolation, because the last step
+inside the window can stop up to 1 µs short of it. Without that the unit test in
+`tests/powerup.test` read 0.195 for a known 0.200.
+
+### The sequencer at long steps
+
+Longer steps can make the sequencer release reset after too few clock edges. Two causes were
+found.
+
+ngspice sets no breakpoint for the next corner of a repeated PWL source when a step ends exactly
+at the end of its first period. The clock's period used to end on a rising edge, so the first step
+of the second period was bounded only by the step before it. At 1 µs it crossed the first 4.3 ns
+of that edge in one step. The first flip-flop switched before the edge had reached it, and the
+second took its new state on the same edge (brownout at tt released after three edges). The
+pattern in `benches/fixture.spice` now starts 1 µs ahead of its first rising edge, so the period
+ends in the low phase. The clock, its edges and their corners are the same, and `clk_at` must be
+at least 1 µs.
+
+With steps longer than about 20 ns, the trapezoidal rule crosses PG's sub-nanosecond rise in a
+single step of a few nanoseconds, overshoots it by 50 to 60 mV and rings. With CLK high the
+flip-flops' latches then flip, and reset is released as PG rises (powerup at ss_cold and 1 V/µs
+with 1 µs steps, collapse at ss_cold, floor_v=0 and rest=20u with 50 ns steps). Gear integration
+does not ring, so brownout.sp and powerup.sp, whose figures count the release edges, set
+`.option method=gear`. The other decks with long steps read RST_N only while PG is low, or check
+the release long after the count ends, so a flipped flip-flop cannot move their figures.
+
+The power-up deck was run at ss_cold with a 1 V/µs ramp to 135 µs, VDD stepped by 2 mV from
+1.700 V, and a run failed when RDY rose before 120 µs:
+
+| Integration | Clock pattern | TMAX | Runs | Early releases |
+|---|---|---|---|---|
+| trapezoidal | as before | 20 ns | 50 | 0 |
+| trapezoidal | as before | 50 ns | 100 | 0 |
+| trapezoidal | as before | 100 ns | 50 | 2 |
+| trapezoidal | as before | 200 ns | 50 | 4 |
+| trapezoidal | as before | 1 µs | 50 | 3 |
+| trapezoidal | 1 µs ahead | 100 ns | 50 | 3 |
+| trapezoidal | 1 µs ahead | 200 ns | 50 | 0 |
+| trapezoidal | 1 µs ahead | 500 ns | 50 | 1 |
+| trapezoidal | 1 µs ahead | 1 µs | 50 | 2 |
+| Gear | as before | 1 µs | 50 | 1 |
+| Gear | 1 µs ahead | 1 µs | 150 | 0 |
+
+The brownout deck with Gear, the new pattern and 1 µs steps released after four edges in all 40
+runs with EN rising between 3.00 and 8.07 µs. The trapezoidal rule keeps its old step wherever
+the count matters, since the full run at 50 ns still released early once.
+
+### Figures before and after
+
+Both runs were made on the macro as it stood before the comparator was resized for matching, so
+that only the step limits differ. Every figure below comes from runs with bor_bias, bor_cmp,
+bor_clamp and bor_por extracted (the configuration lists their layouts) and the divider and the
+sequencer as schematics. Every row is
+still met. The resolution is the printed precision or what the old step resolves on the bench's
+ramp, whichever is coarser. The note names the reason for a move larger than the resolution.
+
+| Row | Where | Before | After | Difference | Unit | Resolution | Note |
+|---|---|---|---|---|---|---|---|
+| trip_fall | tt | 1.6011 | 1.60111 | +1e-05 | V | 10 µV, printed |  |
+| trip_fall | ss_cold | 1.60467 | 1.60467 | 0 | V | 10 µV, printed |  |
+| trip_fall | ff_hot | 1.59598 | 1.59598 | 0 | V | 10 µV, printed |  |
+| hysteresis | tt | 30.567 | 30.56 | -0.007 | mV | 0.01 mV, two trips |  |
+| hysteresis | ss_cold | 23.415 | 23.411 | -0.004 | mV | 0.01 mV, two trips |  |
+| hysteresis | ff_hot | 41.779 | 41.772 | -0.007 | mV | 0.01 mV, two trips |  |
+| trip_rise | tt | 1.63167 | 1.63167 | 0 | V | 10 µV, printed |  |
+| trip_rise | ss_cold | 1.62809 | 1.62808 | -1e-05 | V | 10 µV, printed |  |
+| trip_rise | ff_hot | 1.63776 | 1.63776 | 0 | V | 10 µV, printed |  |
+| no_chatter | tt | 2.0 | 2.0 | 0 | edges | 1 edge |  |
+| no_chatter | ss_cold | 2.0 | 2.0 | 0 | edges | 1 edge |  |
+| no_chatter | ff_hot | 2.0 | 2.0 | 0 | edges | 1 edge |  |
+| assert_delay | tt vdd=1.71 | 0.352033 | 0.352033 | 0 | µs | 20 ns, old step |  |
+| assert_delay | tt vdd=1.98 | 0.0817332 | 0.0817332 | 0 | µs | 20 ns, old step |  |
+| assert_delay | ss_cold vdd=1.71 | 0.541264 | 0.541264 | 0 | µs | 20 ns, old step |  |
+| assert_delay | ss_cold vdd=1.98 | 0.147964 | 0.147964 | 0 | µs | 20 ns, old step |  |
+| assert_delay | ff_hot vdd=1.71 | 0.24097 | 0.24097 | 0 | µs | 20 ns, old step |  |
+| assert_delay | ff_hot vdd=1.98 | -0.0099295 | 0.0100705 | +0.02 | µs | 20 ns, old step |  |
+| low_rail | tt | 0.000913612 | 0.000922008 | +8.4e-06 | of VDD | highest point | peak |
+| low_rail | ss_cold | 0.000635849 | 0.000656732 | +2.09e-05 | of VDD | highest point | peak |
+| low_rail | ff_hot | 4.10261e-05 | 1.67164e-05 | -2.43e-05 | of VDD | highest point | peak |
+| wake_valid | tt vdd=1.71 | 0.98278 | 0.98278 | 0 | µs | 20 ns, old step |  |
+| wake_valid | tt vdd=1.98 | 0.63955 | 0.63955 | 0 | µs | 20 ns, old step |  |
+| wake_valid | ss_cold vdd=1.71 | 1.12144 | 1.12144 | 0 | µs | 20 ns, old step |  |
+| wake_valid | ss_cold vdd=1.98 | 0.81174 | 0.81174 | 0 | µs | 20 ns, old step |  |
+| wake_valid | ff_hot vdd=1.71 | 0.77825 | 0.77825 | 0 | µs | 20 ns, old step |  |
+| wake_valid | ff_hot vdd=1.98 | 0.558 | 0.558 | 0 | µs | 20 ns, old step |  |
+| wake_reset | tt vdd=1.71 | 9.624291e-06 | 9.624292e-06 | +1e-12 | of VDD | highest point |  |
+| wake_reset | tt vdd=1.98 | 8.496853e-06 | 8.496853e-06 | 0 | of VDD | highest point |  |
+| wake_reset | ss_cold vdd=1.71 | 8.671747e-06 | 8.671708e-06 | -3.9e-11 | of VDD | highest point |  |
+| wake_reset | ss_cold vdd=1.98 | 0.0001117604 | 0.0001117604 | 0 | of VDD | highest point |  |
+| wake_reset | ss_cold vdd=1.98 | 0.00011176 | 0.00011176 | 0 | of VDD | highest point |  |
+| wake_reset | ff_hot vdd=1.71 | 1.216542e-05 | 1.216542e-05 | 0 | of VDD | highest point |  |
+| wake_reset | ff_hot vdd=1.71 | 1.21654e-05 | 1.21654e-05 | 0 | of VDD | highest point |  |
+| wake_reset | ff_hot vdd=1.98 | 9.997954e-06 | 9.997955e-06 | +1e-12 | of VDD | highest point |  |
+| bias_start | tt vdd=1.71 | 6.28892 | 6.28892 | 0 | µs | 20 ns, old step |  |
+| bias_start | tt vdd=1.98 | 6.03184 | 6.03184 | 0 | µs | 20 ns, old step |  |
+| bias_start | ss_cold vdd=1.71 | 7.30855 | 7.31017 | +0.00162 | µs | 20 ns, old step |  |
+| bias_start | ss_cold vdd=1.98 | 7.11213 | 7.11213 | 0 | µs | 20 ns, old step |  |
+| bias_start | ff_hot vdd=1.71 | 5.11621 | 5.11621 | 0 | µs | 20 ns, old step |  |
+| bias_start | ff_hot vdd=1.98 | 4.85149 | 4.85178 | +0.00029 | µs | 20 ns, old step |  |
+| tail_start | tt vdd=1.71 | 0.999712 | 0.999712 | 0 | ratio | 6 digits, printed |  |
+| tail_start | tt vdd=1.98 | 0.999712 | 0.999712 | 0 | ratio | 6 digits, printed |  |
+| tail_start | ss_cold vdd=1.71 | 0.999396 | 0.999396 | 0 | ratio | 6 digits, printed |  |
+| tail_start | ss_cold vdd=1.98 | 0.999396 | 0.999396 | 0 | ratio | 6 digits, printed |  |
+| tail_start | ff_hot vdd=1.71 | 0.999836 | 0.999836 | 0 | ratio | 6 digits, printed |  |
+| tail_start | ff_hot vdd=1.98 | 0.999836 | 0.999836 | 0 | ratio | 6 digits, printed |  |
+| idd_active | tt | 1.82384 | 1.82385 | +1e-05 | µA | 6 digits, printed |  |
+| idd_active | ss_cold | 1.28094 | 1.28095 | +1e-05 | µA | 6 digits, printed |  |
+| idd_active | ff_hot | 2.67721 | 2.67724 | +3e-05 | µA | 6 digits, printed | mean |
+| idd_pd | tt vdd=1.71 | 31.5771 | 31.5808 | +0.0037 | nA | 6 digits, printed | mean |
+| idd_pd | tt vdd=1.98 | 34.6437 | 34.6545 | +0.0108 | nA | 6 digits, printed | mean |
+| idd_pd | ss_cold vdd=1.71 | 27.419 | 27.4205 | +0.0015 | nA | 6 digits, printed | mean |
+| idd_pd | ss_cold vdd=1.98 | 29.2974 | 29.3004 | +0.003 | nA | 6 digits, printed | mean |
+| idd_pd | ff_hot vdd=1.71 | 81.0687 | 81.0842 | +0.0155 | nA | 6 digits, printed | mean |
+| idd_pd | ff_hot vdd=1.98 | 92.1416 | 92.1692 | +0.0276 | nA | 6 digits, printed | mean |
+| function_tt | tt | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| function_tt | ss_cold | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| function_tt | ff_hot | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| function | tt | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| function | ss_cold | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| function | ff_hot | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| model_trip | tt | -0.84 | -0.84 | 0 | mV | 0.01 mV, printed |  |
+| model_trip | ss_cold | -0.88 | -0.87 | +0.01 | mV | 0.01 mV, printed |  |
+| model_trip | ff_hot | -0.78 | -0.78 | 0 | mV | 0.01 mV, printed |  |
+| idd_active_worst | tt vdd=1.71 | 1.7575 | 1.7575 | 0 | µA | 6 digits, printed |  |
+| idd_active_worst | tt vdd=1.98 | 1.9536 | 1.95361 | +1e-05 | µA | 6 digits, printed |  |
+| idd_active_worst | ss_cold vdd=1.71 | 1.28094 | 1.28095 | +1e-05 | µA | 6 digits, printed |  |
+| idd_active_worst | ss_cold vdd=1.98 | 1.47593 | 1.47593 | 0 | µA | 6 digits, printed |  |
+| idd_active_worst | ff_hot vdd=1.71 | 2.45199 | 2.452 | +1e-05 | µA | 6 digits, printed |  |
+| idd_active_worst | ff_hot vdd=1.98 | 2.67721 | 2.67724 | +3e-05 | µA | 6 digits, printed | mean |
+| ripple | tt | 0.0 | 0.0 | 0 | toggles | 1 toggle |  |
+| ripple | ss_cold | 0.0 | 0.0 | 0 | toggles | 1 toggle |  |
+| ripple | ff_hot | 0.0 | 0.0 | 0 | toggles | 1 toggle |  |
+| low_hold | tt | 3.545404e-05 | 3.779456e-05 | +2.34e-06 | of VDD | highest point | peak |
+| low_hold | tt | 3.5454e-05 | 3.77946e-05 | +2.34e-06 | of VDD | highest point | peak |
+| low_hold | ss_cold | 2.511619e-05 | 2.336204e-05 | -1.75e-06 | of VDD | highest point | peak |
+| low_hold | ff_hot | 1.855664e-05 | 1.75705e-05 | -9.86e-07 | of VDD | highest point | peak |
+| low_rail_pg | tt | 0.00123537 | 0.00123536 | -1e-08 | of VDD | highest point |  |
+| low_rail_pg | ss_cold | 0.00151565 | 0.00151569 | +4e-08 | of VDD | highest point | peak |
+| low_rail_pg | ff_hot | 0.00122588 | 0.00122586 | -2e-08 | of VDD | highest point | peak |
+| wake_low_pg | tt vdd=1.2 | 0.0003182151 | 0.0003182232 | +8.1e-09 | of VDD | highest point | peak |
+| wake_low_pg | tt vdd=1.5 | 0.0008553507 | 0.0008553732 | +2.25e-08 | of VDD | highest point | peak |
+| wake_low_pg | ss_cold vdd=1.2 | 0.0003823422 | 0.0003823421 | -1e-10 | of VDD | highest point |  |
+| wake_low_pg | ss_cold vdd=1.5 | 0.00086774 | 0.0008677408 | +8e-10 | of VDD | highest point |  |
+| wake_low_pg | ff_hot vdd=1.2 | 0.0009071202 | 0.0003478864 | -0.000559 | of VDD | highest point | peak |
+| wake_low_pg | ff_hot vdd=1.5 | 0.0006406697 | 0.0006406703 | +6e-10 | of VDD | highest point |  |
+| enable_release | tt | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| enable_release | ss_cold | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| enable_release | ff_hot | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| ok_margin | tt | 1.33154 | 1.33145 | -9e-05 | V | 20 µV, 1 V/ms × 20 ns | ramp |
+| ok_margin | ss_cold | 1.40645 | 1.40628 | -0.00017 | V | 20 µV, 1 V/ms × 20 ns | ramp |
+| ok_margin | ff_hot | 1.26023 | 1.26017 | -6e-05 | V | 20 µV, 1 V/ms × 20 ns | ramp |
+| ok_fall | tt vdd=1.71 | 0.0886166 | 0.0883316 | -0.000285 | µs | 20 ns, old step |  |
+| ok_fall | tt vdd=1.98 | -0.179983 | -0.179443 | +0.00054 | µs | 20 ns, old step |  |
+| ok_fall | ss_cold vdd=1.71 | 0.269622 | 0.269964 | +0.000342 | µs | 20 ns, old step |  |
+| ok_fall | ss_cold vdd=1.98 | -0.0216769 | -0.0201865 | +0.00149 | µs | 20 ns, old step |  |
+| ok_fall | ff_hot vdd=1.71 | -0.0648396 | -0.0652171 | -0.000378 | µs | 20 ns, old step |  |
+| ok_fall | ff_hot vdd=1.98 | -0.318038 | -0.319022 | -0.000984 | µs | 20 ns, old step |  |
+| trim_monotonic | tt | 1.0 | 1.0 | 0 |  | 1 |  |
+| trim_monotonic | ss_cold | 1.0 | 1.0 | 0 |  | 1 |  |
+| trim_monotonic | ff_hot | 1.0 | 1.0 | 0 |  | 1 |  |
+| trim_step_min | tt | 14.07 | 14.08 | +0.01 | mV | 0.01 mV, printed |  |
+| trim_step_min | ss_cold | 14.12 | 14.13 | +0.01 | mV | 0.01 mV, printed |  |
+| trim_step_min | ff_hot | 13.99 | 14.0 | +0.01 | mV | 0.01 mV, printed |  |
+| trim_step_max | tt | 15.74 | 15.75 | +0.01 | mV | 0.01 mV, printed |  |
+| trim_step_max | ss_cold | 15.8 | 15.81 | +0.01 | mV | 0.01 mV, printed |  |
+| trim_step_max | ff_hot | 15.65 | 15.66 | +0.01 | mV | 0.01 mV, printed |  |
+| collapse_assert | tt floor_v=0 | 1.2855 | 1.2855 | 0 | V | 20 mV, 1 V/µs × 20 ns |  |
+| collapse_assert | ss_cold floor_v=0 | 1.11 | 1.11 | 0 | V | 20 mV, 1 V/µs × 20 ns |  |
+| collapse_assert | ff_hot floor_v=0 | 1.5476 | 1.5282 | -0.0194 | V | 20 mV, 1 V/µs × 20 ns |  |
+| collapse_hold | tt floor_v=0 rest=1u | 5.46304e-05 | 5.46303e-05 | -1e-10 | of VDD | highest point |  |
+| collapse_hold | tt floor_v=0 rest=20u | 5.7091e-05 | 5.3369e-05 | -3.72e-06 | of VDD | highest point | peak |
+| collapse_hold | tt floor_v=0.9 rest=1u | 2.39294e-05 | 2.39294e-05 | 0 | of VDD | highest point |  |
+| collapse_hold | tt floor_v=0.9 rest=20u | 4.70023e-05 | 4.70257e-05 | +2.34e-08 | of VDD | highest point | peak |
+| collapse_hold | ss_cold floor_v=0 rest=1u | 6.67888e-05 | 6.67888e-05 | 0 | of VDD | highest point |  |
+| collapse_hold | ss_cold floor_v=0 rest=20u | 0.000271652 | 8.73976e-05 | -0.000184 | of VDD | highest point | peak |
+| collapse_hold | ss_cold floor_v=0.9 rest=1u | 2.387e-05 | 2.387e-05 | 0 | of VDD | highest point |  |
+| collapse_hold | ss_cold floor_v=0.9 rest=20u | 3.79209e-05 | 3.79892e-05 | +6.83e-08 | of VDD | highest point | peak |
+| collapse_hold | ff_hot floor_v=0 rest=1u | 6.85123e-05 | 6.6267e-05 | -2.25e-06 | of VDD | highest point | peak |
+| collapse_hold | ff_hot floor_v=0 rest=20u | 7.23368e-05 | 6.42568e-05 | -8.08e-06 | of VDD | highest point | peak |
+| collapse_hold | ff_hot floor_v=0.9 rest=1u | 3.09104e-05 | 3.09102e-05 | -2e-10 | of VDD | highest point |  |
+| collapse_hold | ff_hot floor_v=0.9 rest=20u | 6.3616e-05 | 6.36112e-05 | -4.8e-09 | of VDD | highest point | peak |
+| collapse_release | tt floor_v=0 rest=1u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | tt floor_v=0 rest=20u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | tt floor_v=0.9 rest=1u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | tt floor_v=0.9 rest=20u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | ss_cold floor_v=0 rest=1u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | ss_cold floor_v=0 rest=20u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | ss_cold floor_v=0.9 rest=1u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | ss_cold floor_v=0.9 rest=20u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | ff_hot floor_v=0 rest=1u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | ff_hot floor_v=0 rest=20u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | ff_hot floor_v=0.9 rest=1u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| collapse_release | ff_hot floor_v=0.9 rest=20u | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| powerup_hold | tt rate=1k | 2.91459e-05 | 5.422e-05 | +2.51e-05 | of VDD | highest point | peak |
+| powerup_hold | tt rate=1meg | 9.03186e-05 | 6.28329e-05 | -2.75e-05 | of VDD | highest point | peak |
+| powerup_hold | ss_cold rate=1k | 2.34591e-05 | 4.48702e-05 | +2.14e-05 | of VDD | highest point | peak |
+| powerup_hold | ss_cold rate=1meg | 0.0546704 | 0.0548032 | +0.000133 | of VDD | highest point | peak |
+| powerup_hold | ff_hot rate=1k | 4.39779e-05 | 5.6191e-05 | +1.22e-05 | of VDD | highest point | peak |
+| powerup_hold | ff_hot rate=1meg | 3.43845e-05 | 3.56921e-05 | +1.31e-06 | of VDD | highest point | peak |
+| powerup_release | tt rate=1k | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| powerup_release | tt rate=1meg | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| powerup_release | ss_cold rate=1k | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| powerup_release | ss_cold rate=1meg | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| powerup_release | ff_hot rate=1k | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| powerup_release | ff_hot rate=1meg | 4.0 | 4.0 | 0 | edges | 1 edge |  |
+| por_low | tt en_high=0 rate=1k | 1.15503e-07 | 9.89395e-08 | -1.66e-08 | of VDD | highest point | peak |
+| por_low | tt en_high=0 rate=1meg | 7.18972e-05 | 6.89725e-05 | -2.92e-06 | of VDD | highest point | peak |
+| por_low | tt en_high=1 rate=1k | 1.17063e-07 | 1.00886e-07 | -1.62e-08 | of VDD | highest point | peak |
+| por_low | tt en_high=1 rate=1meg | 8.36065e-05 | 7.24951e-05 | -1.11e-05 | of VDD | highest point | peak |
+| por_low | ss_cold en_high=0 rate=1k | 1.12605e-07 | 1.1259e-07 | -1.5e-11 | of VDD | highest point | peak |
+| por_low | ss_cold en_high=0 rate=1meg | 0.054352 | 0.055285 | +0.000933 | of VDD | highest point | peak |
+| por_low | ss_cold en_high=1 rate=1k | 1.12606e-07 | 1.1259e-07 | -1.6e-11 | of VDD | highest point | peak |
+| por_low | ss_cold en_high=1 rate=1meg | 0.0539613 | 0.0552327 | +0.00127 | of VDD | highest point | peak |
+| por_low | ff_hot en_high=0 rate=1k | 3.39635e-07 | 3.28071e-07 | -1.16e-08 | of VDD | highest point | peak |
+| por_low | ff_hot en_high=0 rate=1meg | 6.13802e-05 | 5.8738e-05 | -2.64e-06 | of VDD | highest point | peak |
+| por_low | ff_hot en_high=1 rate=1k | 3.41584e-07 | 3.28959e-07 | -1.26e-08 | of VDD | highest point | peak |
+| por_low | ff_hot en_high=1 rate=1meg | 5.80048e-05 | 5.95912e-05 | +1.59e-06 | of VDD | highest point | peak |
+| por_rise | tt | 1.32891 | 1.32891 | 0 | V | 0.1 mV, 1 V/ms × 100 ns |  |
+| por_rise | ss_cold | 1.4023 | 1.4023 | 0 | V | 0.1 mV, 1 V/ms × 100 ns |  |
+| por_rise | ff_hot | 1.1893 | 1.1893 | 0 | V | 0.1 mV, 1 V/ms × 100 ns |  |
+| por_fall | tt | 1.25725 | 1.25725 | 0 | V | 0.1 mV, 1 V/ms × 100 ns |  |
+| por_fall | ss_cold | 1.33199 | 1.33199 | 0 | V | 0.1 mV, 1 V/ms × 100 ns |  |
+| por_fall | ff_hot | 1.1332 | 1.1332 | 0 | V | 0.1 mV, 1 V/ms × 100 ns |  |
+| por_hysteresis | tt | 71.659 | 71.659 | 0 | mV | 0.2 mV, two thresholds |  |
+| por_hysteresis | ss_cold | 70.316 | 70.316 | 0 | mV | 0.2 mV, two thresholds |  |
+| por_hysteresis | ff_hot | 56.107 | 56.107 | 0 | mV | 0.2 mV, two thresholds |  |
+| por_idd | tt | 28.5021 | 28.5021 | 0 | nA | 6 digits, printed |  |
+| por_idd | ss_cold | 24.7263 | 24.7263 | 0 | nA | 6 digits, printed |  |
+| por_idd | ff_hot | 55.0967 | 55.0967 | 0 | nA | 6 digits, printed |  |
+| core_hysteresis | tt | 8.2414 | 8.2407 | -0.0007 | mV | 1 µV, 20 V/s × 50 ns |  |
+| core_hysteresis | ss_cold | 6.3804 | 6.3804 | 0 | mV | 1 µV, 20 V/s × 50 ns |  |
+| core_hysteresis | ff_hot | 11.1821 | 11.1797 | -0.0024 | mV | 1 µV, 20 V/s × 50 ns | ramp |
+
+The notes are as follows:
+
+- peak: the row is the highest ratio to VDD at the simulator's time points, and a glitch shorter
+  than a step counts only where a point falls on it. These rows lie between 1e-7 and 0.055 of VDD
+  against a limit of 0.1. They move by as much in wake.sp and collapse.sp, whose step did not
+  change, because the new clock pattern moves the points. At 1 V/µs the power-up peaks at ss_cold
+  moved towards a 5 ns run of the old deck (POR_N/VDD 0.0552 there, 0.0544 before, 0.0553 now).
+- mean: the means over two clock periods moved by at most 0.03 % (92.142 to 92.169 nA at ff_hot
+  with VDD at 1.98 V).
+- ramp: a crossing on a slow ramp moves by up to one step of the ramp. OK's rise on the 1 V/ms
+  ramp moved by at most 0.17 mV (one 200 ns step is 0.2 mV), and the core's hysteresis at ff_hot
+  by 2.4 µV (one 200 ns step at 20 V/s is 4 µV).
+
+Some rows moved by exactly their resolution. assert_delay at ff_hot with VDD at 1.98 V rose by
+exactly one 20 ns step, although the deck's step did not change. The new clock pattern moves the
+time points ahead of the drop. The trim steps and model_trip at ss_cold moved by their last
+printed digit.
+
+### Run time
+
+The times are the sums of the runs' durations, taken from their files, on a machine shared with
+other work, so they stand for CPU time. drop, collapse, wake and por kept their step and show the
+spread from the load (0.8 to 1.3 times). The count of time points does not depend on the load.
+
+| Bench | Runs | Before (s) | After (s) | Time points before | Time points after |
+|---|---|---|---|---|---|
+| trip | 3 | 226 | 164 | 104,637 | 49,072 |
+| drop | 6 | 624 | 724 | 309,173 | 309,750 |
+| lowrail | 3 | 795 | 236 | 408,263 | 79,311 |
+| wake | 12 | 116 | 142 | 48,659 | 48,797 |
+| okfall | 6 | 854 | 191 | 362,507 | 49,532 |
+| tailstart | 6 | 1,110 | 321 | 1,566,308 | 198,703 |
+| idd | 9 | 430 | 162 | 212,627 | 44,410 |
+| brownout | 3 | 199 | 63 | 94,303 | 14,689 |
+| ripple | 3 | 480 | 383 | 259,006 | 199,733 |
+| lowhold | 3 | 292 | 68 | 143,516 | 18,748 |
+| collapse | 15 | 897 | 733 | 317,700 | 318,366 |
+| powerup | 18 | 5,698 | 891 | 2,039,788 | 271,295 |
+| por | 3 | 82 | 62 | 90,635 | 90,635 |
+| trim | 3 | 264 | 215 | 78,627 | 50,428 |
+| model | 3 | 252 | 126 | 290,674 | 125,037 |
+| all of bor.toml | 96 | 12,318 | 4,481 | 6,326,423 | 1,868,506 |
+| core (bor_cmp.toml) | 3 | 38 | 12 | 44,873 | 11,720 |
+
+The command below took 37 minutes with `-j 6` before and 19 minutes with `-j 4` after, with the
+machine loaded by other work. The CPU time fell from 12,318 s to 4,481 s, by a factor of 2.7, so a
+`signoff run` that took 43 to 57 minutes should take about 16 to 21 minutes on the same 8 cores if
+its time follows the CPU time.
+
+### Runs
+
+Both runs of the macro's benches were made from the project root after `make views layout`, with
+the same command:
+
+    signoff sim signoff/bor.toml trip drop lowrail wake okfall tailstart idd brownout ripple lowhold collapse powerup por trim model --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out before
+
+The run after the change used `-j 4 --out after`. Before it, lowrail and idd had been run alone at
+1 µs and at 200 ns, as in
+
+    signoff sim signoff/bor.toml lowrail --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out lowrail
+
+and the full run repeated every figure of those runs exactly.
+
+The core was run before and after its change with
+
+    signoff sim signoff/bor_cmp.toml core --corner tt,ss_cold,ff_hot -j 3 --out core_before
+    signoff sim signoff/bor_cmp.toml core --corner tt,ss_cold,ff_hot -j 3 --out core_after

@@ -301,6 +301,28 @@ pair raises CS instead: 32/3.125 gave 37.9 mV at fs, 125 °C and 22.8 mV at ff_h
 gave 41.6 and 23.8 mV. The pair is now 34/2.94 with α = 1.12 (M8 and M9 2.80/15), which gives
 31.4, 29.9 and 24.0 mV at tt, ss_cold and ff_hot and 43.5 mV at fs, 125 °C with the core drawn.
 
+## Comparator slow on a shallow fall at fs, 125 °C
+
+The drop bench with a 1.45 V floor, run at the twelve crossings after the resize (`signoff sim
+CROSS.toml drop --corner CROSSINGS --samples 0 --at vdd=1.71,1.98 --at floor_v=1.2,1.45`, the
+scratch crossing configuration of `doc/crossings.md`), gave CMP 2.44 µs from 1.71 V and 2.85 µs
+from 1.98 V after VDD passed 50 mV below the trip at fs, 125 °C, against the 2 µs of
+`assert_shallow`. The three corners give 1.40 µs at worst and the other crossings 1.69 µs. From
+1.71 V the fall is too shallow for the monitor's fast-fall path, so RST_N took 2.44 µs as well.
+
+Cause: the pair's triode operation of the section above is still there with the 34/2.94 pair.
+Node voltages written out from the same deck at VDD 1.45 V put CS at 0.577 V and N11 and N12 at
+0.543 and 0.549 V, so the pair has about 30 mV across it and the mirrors see a 6 mV difference
+(28 mV at ss, −40 °C). A and B then cross 1.91 µs after VDD reaches its floor, against 0.69 µs at
+ss, −40 °C.
+
+Not mended yet. The section above already tried the two direct cures for the hysteresis at this
+crossing: a lower NMOS diode voltage (wider or LVT mirrors) cut the hysteresis at ff_hot to 12.8
+to 18.6 mV, and a narrower pair costs matching. A cure that keeps both would raise the pair's
+headroom without the mirrors' output conductance, for example a pair of higher threshold with
+the same area, or a short cascode under the pair; each needs the 300-sample run again. The item
+stands in `signoff/pending` as `shallow_crossings`.
+
 ## Reset released on the return from a supply collapse
 
 Before the supply monitor, the collapse and power-up benches were run at tt on the macro as it
