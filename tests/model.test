@@ -29,6 +29,18 @@ test measures-garbled {a value that is not a number fails} -body {
     measures [read_case model_core_garbled.log] {rise_v fall_v}
 } -returnCodes error -match glob -result {fall_v is not a number*}
 
+test measures-not-decimal {nan, inf and hexadecimal values fail, though Tcl reads them as doubles} -body {
+    set failed {}
+    foreach value {nan -inf 0x10} {
+        if {[catch {measures "tau = $value\n" {tau}} message]} {lappend failed $message}
+    }
+    set failed
+} -result {{tau is not a number: nan} {tau is not a number: -inf} {tau is not a number: 0x10}}
+
+test measures-decimal {signed, dotted and exponent forms are read} -body {
+    dict get [measures "a = -6.095e-03\nb = .5\nc = 1000\n" {a b c}] a
+} -result {-6.095e-03}
+
 test measures-empty {an empty log fails} -body {
     measures "" {trip_fall}
 } -returnCodes error -match glob -result {trip_fall was not printed}
