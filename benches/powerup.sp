@@ -16,7 +16,7 @@ vdd vdd 0 pwl(0 0 {t_top} {vdd} {t_hold} {vdd} {t_end} 0.9)
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(rst_n) v(por_n) v(xdut.cmp)
+save v(vdd) v(clk) v(rst_n) v(por_n) v(xdut.cmp) v(xdut.ok) v(xdut.pg)
 run
 
 * find the ramp's corners from the level and the end
@@ -91,22 +91,42 @@ if por_frac < 0
   let por_frac = 0
 end
 
-* take CMP's last rise from 0.8 V to the ramp down as the release reference
+* take the last of the CMP, OK and POR_N rises from 0.8 V to the ramp down as the release
+* reference. CMP can come up with VDD below 0.8 V, and then OK or POR_N is the reference.
+let ok_mid = v(xdut.ok) - 0.5*v(vdd)
 let t_cmp_rise = 0
+let t_ok_rise = 0
 meas tran t_cmp_rise when cmp_mid=0 rise=last td=$&up_from to=$&t_hold
+meas tran t_ok_rise when ok_mid=0 rise=last td=$&up_from to=$&t_hold
+let t_release = t_cmp_rise
+if t_ok_rise > t_release
+  let t_release = t_ok_rise
+end
+if t_por_rise > t_release
+  let t_release = t_por_rise
+end
 
 * count clock rising edges at 10 % of VDD from there to RST_N rising
+* The count starts at PG's rise where that comes later, because an edge inside the wake filter's
+* 4 us reaches no flop, and where the edges fall against the filter depends on the clock's phase.
 let rst_mid = v(rst_n) - 0.5*v(vdd)
+let pg_mid = v(xdut.pg) - 0.5*v(vdd)
 let t_rst_rise = 0
-if t_cmp_rise > 0
-  meas tran t_rst_rise when rst_mid=0 rise=1 td=$&t_cmp_rise
+let t_pg_rise = 0
+if t_release > 0
+  meas tran t_rst_rise when rst_mid=0 rise=1 td=$&t_release
+  meas tran t_pg_rise when pg_mid=0 rise=last td=$&up_from to=$&t_hold
+end
+let t_count = t_release
+if t_pg_rise > t_count and t_pg_rise < t_rst_rise
+  let t_count = t_pg_rise
 end
 let clock_high = v(clk) gt 0.1*v(vdd)
 let rising = (clock_high[1,points-1] - clock_high[0,points-2]) gt 0
-let after_cmp = time[1,points-1] gt t_cmp_rise
+let after_release = time[1,points-1] gt t_count
 let before_rst = time[1,points-1] lt t_rst_rise
-let release_edges = mean(rising*after_cmp*before_rst)*(points-1)
-if t_cmp_rise = 0 or t_rst_rise <= t_cmp_rise
+let release_edges = mean(rising*after_release*before_rst)*(points-1)
+if t_release = 0 or t_rst_rise <= t_release
   let release_edges = 0
 end
 

@@ -51,6 +51,23 @@ tcltest::test por-bounce {the last of two POR_N rises counts, and the early one 
     powerup powerup_top_por_bounce.spice
 } -result {{} 1.60 0.250 1.30 1.25 50 1.000 4}
 
+# Release reference: the last of the CMP, OK and POR_N rises, or PG's rise where later
+tcltest::test cmp-early {CMP up below 0.8 V leaves OK as the reference} -body {
+    powerup powerup_top_cmp_early.spice
+} -result {{} 1.60 0.000 1.30 1.25 50 0.000 4}
+
+tcltest::test ok-early {OK up ahead of CMP leaves CMP as the reference} -body {
+    powerup powerup_top_ok_early.spice
+} -result {{} 1.60 0.000 1.30 1.25 50 0.000 4}
+
+tcltest::test ok-late {OK up after CMP is the reference} -body {
+    powerup powerup_top_ok_late.spice
+} -result {{} 1.60 0.000 1.30 1.25 50 0.000 4}
+
+tcltest::test pg-late {PG up after an edge starts the count} -body {
+    powerup powerup_top_pg_late.spice
+} -result {{} 1.60 0.000 1.30 1.25 50 0.000 3}
+
 # Missing events give the failing figures
 tcltest::test no-trip {CMP that never falls} -body {
     powerup powerup_top_no_trip.spice

@@ -6,6 +6,10 @@
 vcmp_share cmp_share VSS pwl(0u 0 1630u 0 1630.001u 1 2200u 1 2200.001u 0)
 bcmp CMP VSS v = v(VDD)*v(cmp_share)
 
+* OK and PG with CMP
+bok OK VSS v = v(VDD)*v(cmp_share)
+bpg PG VSS v = v(VDD)*v(cmp_share)
+
 * RST_N 0.25 from 1.0 to 1.1 V up, high from 1770 us to 1.58 V down
 vrst_n_share rst_n_share VSS pwl(0u 0 1000u 0 1000.001u 0.25 1100u 0.25 1100.001u 0 1770u 0 1770.001u 1 2220u 1 2220.001u 0)
 brst_n RST_N VSS v = v(VDD)*v(rst_n_share)

@@ -1,0 +1,5 @@
+* Droop stub with the ports of the macro before POR_N
+
+.subckt bor_top VDD VSS EN TRIM2 TRIM1 TRIM0 VREF CLK RST_N
+brst_n RST_N VSS v = v(VDD)
+.ends bor_top
