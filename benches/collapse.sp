@@ -9,8 +9,21 @@ collapse: supply collapse and return at 1 V/us
 * release reset at the corner supply, fall to floor_v, rest, return and hold for the next release
 * ngspice reads floor as its function, so the bottom is floor_v.
 vdd vdd 0 pwl(0 {vdd} {t_fall} {vdd} {t_bottom} {floor_v} {t_bottom + rest} {floor_v} {t_top} {vdd} {t_end} {vdd})
-* Hold steps at 20 ns, because longer steps move the assertion on the 1 V/us fall by up to 45 mV.
-.tran 20n {t_end} 0 20n
+* Step near 40 ns through the fall and the return, because longer steps move the assertion on the
+* 1 V/us fall by up to 45 mV. Each corner of these flat sources is a breakpoint. Elsewhere steps
+* reach 1 us, and Gear keeps the fast PG edge from ringing into the sequencer's flops.
+vgrid_fall grid_fall 0 pwl(0n 0 40n 0 80n 0 120n 0 160n 0 200n 0 240n 0 280n 0 320n 0 360n 0 400n 0 440n 0 480n 0
++ 520n 0 560n 0 600n 0 640n 0 680n 0 720n 0 760n 0 800n 0 840n 0 880n 0 920n 0 960n 0
++ 1000n 0 1040n 0 1080n 0 1120n 0 1160n 0 1200n 0 1240n 0 1280n 0 1320n 0 1360n 0 1400n 0
++ 1440n 0 1480n 0 1520n 0 1560n 0 1600n 0 1640n 0 1680n 0 1720n 0 1760n 0 1800n 0 1840n 0
++ 1880n 0 1920n 0 1960n 0 2000n 0 2040n 0 2080n 0 2120n 0 2160n 0 2200n 0) td={t_fall}
+vgrid_return grid_return 0 pwl(0n 0 40n 0 80n 0 120n 0 160n 0 200n 0 240n 0 280n 0 320n 0 360n 0 400n 0 440n 0 480n 0
++ 520n 0 560n 0 600n 0 640n 0 680n 0 720n 0 760n 0 800n 0 840n 0 880n 0 920n 0 960n 0
++ 1000n 0 1040n 0 1080n 0 1120n 0 1160n 0 1200n 0 1240n 0 1280n 0 1320n 0 1360n 0 1400n 0
++ 1440n 0 1480n 0 1520n 0 1560n 0 1600n 0 1640n 0 1680n 0 1720n 0 1760n 0 1800n 0 1840n 0
++ 1880n 0 1920n 0 1960n 0 2000n 0 2040n 0 2080n 0 2120n 0 2160n 0 2200n 0) td={t_bottom + rest}
+.option method=gear
+.tran 20n {t_end} 0 1u
 
 .control
 set num_threads=1

@@ -8,12 +8,22 @@ droop: no reset on a fast droop that stays above the window
 * value is the time of each edge.
 .param top_v={start_v > 0 ? start_v : vdd}
 .param edge={fall > 0 ? fall : (top_v - floor_v)/rate}
-.param t_droop=180u t_bottom={t_droop + edge} t_back={t_bottom + rest} t_top={t_back + edge}
-.param t_end={t_top + 100u}
+.param t_droop=180u t_end={t_droop + 2*edge + rest + 100u}
 
 * release reset at the starting level, droop to floor_v, rest, return and hold
-vdd vdd 0 pwl(0 {top_v} {t_droop} {top_v} {t_bottom} {floor_v} {t_back} {floor_v} {t_top} {top_v}
-+ {t_end} {top_v})
+vtop top 0 {start_v > 0 ? start_v : vdd}
+vdd vdd top pwl(0 0 {t_droop} 0 {t_droop + edge} {floor_v - top_v} {t_droop + edge + rest}
++ {floor_v - top_v} {t_droop + 2*edge + rest} 0)
+* Step near 40 ns for 1 us from each edge, because the monitor's fast path reads the edge's
+* slope. Each corner of these flat sources is a breakpoint. Elsewhere steps reach 1 us, and Gear
+* keeps the fast PG edge from ringing into the sequencer's flops.
+vgrid_fall grid_fall 0 pwl(0n 0 40n 0 80n 0 120n 0 160n 0 200n 0 240n 0 280n 0 320n 0 360n 0 400n 0 440n 0 480n 0
++ 520n 0 560n 0 600n 0 640n 0 680n 0 720n 0 760n 0 800n 0 840n 0 880n 0 920n 0 960n 0
++ 1000n 0) td={t_droop}
+vgrid_return grid_return 0 pwl(0n 0 40n 0 80n 0 120n 0 160n 0 200n 0 240n 0 280n 0 320n 0 360n 0 400n 0 440n 0 480n 0
++ 520n 0 560n 0 600n 0 640n 0 680n 0 720n 0 760n 0 800n 0 840n 0 880n 0 920n 0 960n 0
++ 1000n 0) td={t_droop + edge + rest}
+.option method=gear
 .tran 20n {t_end} 0 1u
 
 .control

@@ -10,9 +10,11 @@ drop: reset assertion on a fast supply drop
 * then fall at 1 V/us to the floor and stay there
 vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t_bottom} 1.5 {t_back} {vdd} {t_drop} {vdd} {t_low} {floor_v}
 + {t_end} {floor_v})
-* Hold steps at 20 ns, because longer steps move the reset's timing on the 1 V/us fall by up to
-* 50 ns.
-.tran 20n {t_end} 0 20n
+* Step near 40 ns from the drop on, because longer steps move the reset's timing on the 1 V/us
+* fall by up to 50 ns. Each corner of this flat source, repeated to the end, is a breakpoint.
+* Elsewhere steps reach 1 us.
+vgrid grid 0 pwl(0 0 40n 0) r=0 td={t_drop}
+.tran 20n {t_end} 0 1u
 
 .control
 set num_threads=1
