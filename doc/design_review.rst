@@ -310,8 +310,11 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - moderate
      - The monitor's fast-fall path must only hasten a decision on level, so that no droop that
        ends at 1.65 V or higher asserts reset.
-     - own bench ``droop`` and row ``droop_hold`` (not built yet)
-     - Open. It belongs to the monitor's next step.
+     - own bench ``droop`` and row ``droop_hold``
+     - Open: the bench, run on the macro as drawn, confirms it only with a rest of 20 µs (lowest
+       RST_N/VDD −0.011 at ff_hot, 0.995 or more at tt and ss_cold, 0.996 at ff_hot with a rest
+       of 0.3 µs). ``droop_hold`` stands in ``signoff/pending`` until the monitor's fast path
+       changes.
    * - 34
      - The monitor's threshold overlaps the brown-out window at fs, −40 °C (1.604 to 1.671 V
        rising over 30 samples) and falls to 0.944 V at sf, 125 °C.

@@ -76,6 +76,7 @@ the worst.
 | `collapse_assert` (own) | VDD at which RST_N falls below 10 % of VDD on a 1 V/µs fall to 0 V | at least 1.0 V | 1.29 V | 1.11 V | 1.53 V | extracted |
 | `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests of 1 and 20 µs | at most 0.1 | 5.8e-5 | 8.7e-5 | 7.3e-5 | extracted |
 | `collapse_release` (own) | CLK rising edges from the release after each of those returns to RST_N rising | 4 | 4 | 4 | 4 | extracted |
+| `droop_hold` (own) | lowest RST_N/VDD and POR_N/VDD on a droop to 1.66 V from the corner supply and from 1.98 V, 10 V/µs and 10 ns edges, rests of 0.3 and 20 µs | at least 0.9 | 0.996 | 0.995 | −0.011 (unmet) | extracted |
 | `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs from 0 V | at most 0.1 | 6.1e-5 | 0.055 | 6.5e-5 | extracted |
 | `powerup_release` (own) | CLK rising edges from the release on both power-ups to RST_N rising | 4 | 4 | 4 | 4 | extracted |
 | `por_low` (own) | highest POR_N/VDD from 0.8 V to 20 mV below the monitor's threshold, both power-ups, EN high and low | at most 0.1 | 7.2e-5 | 0.055 | 6.0e-5 | extracted |
@@ -121,9 +122,7 @@ core, its bias and the clamp extracted. All four drawn cells pass DRC (KLayout a
 extraction, and LVS refuses the planted fault `nwell_strap`. The planted faults `startup_open`,
 `divider_unit`, `seq_three_edges` and `por_unhooked` fail their rows. The runs at the crossings of
 the specification's ranges are recorded in `doc/crossings.md`. At two skewed crossings the
-monitor's threshold leaves its 1.10 to 1.50 V window (`monitor_crossings` in `signoff/pending`),
-and at three crossings the power-up bench's edge count misreads its release reference
-(`powerup_crossings`).
+monitor's threshold leaves its 1.10 to 1.50 V window (`monitor_crossings` in `signoff/pending`).
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, every figure with its
 source, the main curves and the behavioural model's parameters.
 

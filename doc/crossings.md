@@ -241,8 +241,15 @@ weak point at three crossings. At fs and 125 °C on the 1 V/µs ramp CMP comes u
 0.8 V, so the deck finds no release reference and prints its failing 0, and at ss and 125 °C and
 at fs and −40 °C it counts an edge that falls inside the wake filter. The collapse bench already
 starts its count at the last of the CMP, OK and POR_N rises, or at PG's rise where that comes
-later. The power-up bench does not yet, and the item stands in `signoff/pending` as
-`powerup_crossings`.
+later.
+
+The power-up bench now takes the same reference. It was run again at all twelve crossings at
+1 V/ms and 1 V/µs with EN high, on the resized comparator with bias, core, clamp and monitor
+extracted (`signoff sim CROSS.toml powerup --corner CROSSINGS --samples 0 --at rate=1k,1meg -j 5`,
+6 minutes, 2026-12-26; none timed out). Every one of the 24 runs counted 4 edges, the highest
+RST_N/VDD was 0.055 and the highest POR_N/VDD 0.055 (both at ss, −40 °C, 1.71 V on the 1 V/µs
+ramp). At the three corners the new reference gave the same figures as the old one in every run
+of the power-up rows.
 
 ## Static trips
 
@@ -357,7 +364,8 @@ microseconds. At 1 µs steps the monitor's falling threshold in por.sp moved by 
 1 µs steps, with either integration method, drop.sp moved the reset's timing by up to 50 ns and
 collapse.sp moved the assertion by up to 45 mV. A run of drop.sp at 5 ns gave 0.159 µs and
 0.005 µs at ss_cold and ff_hot with VDD at 1.98 V, against 0.148 µs and −0.010 µs at 20 ns, so
-these figures carry about 15 ns of numerical error even at the old step. At 1 µs steps lowrail.sp
+these figures carry about 15 ns of numerical error even at the old step. drop.sp and
+collapse.sp were changed again later (section "Step windows on the fast edges"). At 1 µs steps lowrail.sp
 missed the 1 mV glitch on RST_N that the monitor's switching causes on the way down, and idd.sp
 raised its means by up to 0.2 %. Both take 200 ns. core.sp moved by 21 µV at 1 µs and by at most
 2.4 µV at 200 ns.
@@ -365,6 +373,39 @@ raised its means by up to 0.2 %. Both take 200 ns. core.sp moved by 21 µV at 1 
 powerup.sp now also takes the window's end of POR_N/VDD by interpolation, because the last step
 inside the window can stop up to 1 µs short of it. Without that the unit test in
 `tests/powerup.test` read 0.195 for a known 0.200.
+
+### Step windows on the fast edges
+
+A clean run of `.ci/run` on 2026-12-26 took 31 min 42 s (spec 1117 s, faults 753 s), over the 30
+minutes aimed at. The drop and collapse decks spent 2,611 s of the spec's 8,585 s of CPU, because
+their 20 ns step held through the slow dip, the release and the hold around the one fast event,
+and the faults' run of `por_unhooked` is twelve collapse runs. Both decks now take steps of up to
+1 µs and hold about 40 ns only where it matters: a flat PWL source whose corners every 40 ns are
+breakpoints, from the drop to the end in drop.sp and for 2.2 µs from the fall and from the return
+in collapse.sp. collapse.sp now integrates with Gear, as brownout.sp and powerup.sp do, because
+its release after the return now falls at long steps. The new droop deck is built the same way,
+with 1 µs windows from each edge.
+
+Both decks were run at the three corners with every point that their rows use, before (the
+clean CI run above) and after (`signoff sim signoff/bor.toml drop --corner tt,ss_cold,ff_hot --at
+vdd=1.71,1.98 --at floor_v=1.2,1.45` and `signoff sim signoff/bor.toml collapse --corner
+tt,ss_cold,ff_hot --at floor_v=0,0.9 --at rest=1u,20u`, bias, core, clamp and monitor extracted):
+
+| figure | before | after | largest move |
+|---|---|---|---|
+| drop `cmp_fall_us` (12 runs) | 0.8501 to 1.4027 µs | 0.8500 to 1.4028 µs | 0.14 ns |
+| drop `delay_us` (12 runs) | −0.0012 to 1.1904 µs | 0.0189 to 1.2006 µs | 22 ns (ff_hot, 1.71 V) |
+| drop `ok_fall_us` (9 runs with a fall through OK's threshold) | 0.0208 to 0.5460 µs | 0.0199 to 0.5467 µs | 0.9 ns |
+| collapse `assert_v` (12 runs) | 1.1100 to 1.5476 V | 1.1100 to 1.5283 V | 19 mV (ff_hot, floor 0.9 V) |
+| collapse `por_low_v` | 1.0991 to 1.5247 V | 1.0991 to 1.5248 V | 0.1 mV |
+| collapse `return_frac` | at most 8.7e-5 | at most 3.8e-4 | 3e-4 of VDD |
+| collapse `release_edges` | 4 in every run | 4 in every run | none |
+
+The RST_N fall that the monitor's fast path makes is an edge of a few tens of ns, and its time
+moved by up to one old step of 20 ns. The old run put the assertion at ff_hot at 1.5476 V with a
+0.9 V floor and at 1.5282 V with a 0 V floor, though both falls are the same down to 0.9 V; the
+new run gives 1.5283 V for both. The 12 drop runs took 460 s of CPU instead of 1,669 s, and the
+12 collapse runs 292 s instead of about 750 s.
 
 ### The sequencer at long steps
 

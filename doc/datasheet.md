@@ -161,6 +161,7 @@ SystemVerilog in Icarus, and "routed" is the stock OpenROAD flow's final layout.
 | `collapse_assert` (own) | VDD at RST_N low on a 1 V/µs fall to 0 V | at least 1.0 V | 1.29 V | 1.11 V | 1.53 V | extracted |
 | `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests 1 and 20 µs | at most 0.1 | 5.8e-5 | 8.7e-5 | 7.3e-5 | extracted |
 | `collapse_release` (own) | clock edges from the release after a return to RST_N rising | 4 | 4 | 4 | 4 | extracted |
+| `droop_hold` (own) | lowest RST_N/VDD and POR_N/VDD on a fast droop to 1.66 V | at least 0.9 | 0.996 | 0.995 | −0.011 (unmet) | extracted |
 | `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs | at most 0.1 | 6.1e-5 | 0.055 | 6.5e-5 | extracted |
 | `powerup_release` (own) | clock edges from the release on a power-up to RST_N rising | 4 | 4 | 4 | 4 | extracted |
 | `por_low` (own) | highest POR_N/VDD from 0.8 V to 20 mV below the threshold, EN high and low | at most 0.1 | 7.2e-5 | 0.055 | 6.0e-5 | extracted |
@@ -323,6 +324,6 @@ These stand in `signoff/pending`, and CI prints them.
 | item | figure | what remains |
 |---|---|---|
 | monitor at the skewed crossings | rising 0.944 V at sf, 125 °C and 1.642 V at fs, −40 °C, up to 1.528 V over 30 samples at ff, −40 °C | The window is 1.10 to 1.50 V. The NMOS reader and the PMOS level shift move apart in the skewed corners. The three sign-off corners and the other crossings hold it. |
-| power-up bench's edge count at the crossings | 0 edges at fs, 125 °C and 5 at ss, 125 °C and fs, −40 °C, on the 1 V/µs power-up | The bench counts from CMP's last rise only. RST_N and POR_N stay low up to the trip in every run. |
+| reset on a fast droop above the window | at ff_hot a droop from 1.98 V to 1.66 V at 10 V/µs or in 10 ns that rests 20 µs pulls RST_N and POR_N to 0 | The monitor's fast-fall path fires on the depth of a fall whatever level it ends at. A rest of 0.3 µs asserts nothing, and tt and ss_cold hold 0.995 or more. |
 | comparator's own assertion at fs, 125 °C | CMP 2.44 µs from 1.71 V and 2.85 µs from 1.98 V after VDD passes 50 mV below the trip, on the 1 V/µs fall to 1.45 V, against 2 µs | The LVT pair works in triode at that crossing, about 30 mV under its sources. The three corners hold it with 1.40 µs at worst, the other crossings with 1.69 µs. |
 | worst-corner current (stretch row) | 6.73 µA at ff_hot, 1.98 V, against 3 µA | The comparator runs twelve tail units and its load stage at twice the pair's current, which buys back the speed that its matching areas cost. The locked 6 µA at tt holds with 4.44 µA. |

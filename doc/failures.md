@@ -375,6 +375,29 @@ the reader's output high and turns the reader off, so the static detector is lat
 state. With a 0.42/1 device and 0.45 pF the monitor asserted at 0.96 V at ss_cold, from 1.71 V.
 A 2/1 device, 0.8 pF and 4.4 MΩ assert at 1.19 V there (scratch transient of the cell alone).
 
+## Reset on a droop that stays above the window
+
+The droop bench (`benches/droop.sp`) releases reset, takes VDD from its starting level to
+1.66 V, rests, and returns, and prints the lowest RST_N/VDD and POR_N/VDD from the droop to
+100 µs after the return. On the macro as it stands (`signoff sim signoff/bor.toml droop --corner
+tt,ss_cold,ff_hot --at start_v=0,1.98 --at fall=0,10n --at rest=0.3u,20u`, bias, core, clamp and
+monitor extracted) it gave:
+
+| start, edge | tt | ss_cold | ff_hot, rest 0.3 µs | ff_hot, rest 20 µs |
+|---|---|---|---|---|
+| corner supply, 10 V/µs | 0.999 | 0.998 | 0.999 | −0.011 |
+| corner supply, 10 ns | 0.998 | 0.999 | 0.996 | −0.011 |
+| 1.98 V, 10 V/µs | 0.999 | 0.998 | 0.999 | −0.011 |
+| 1.98 V, 10 ns | 0.996 | 0.995 | 0.996 | −0.011 |
+
+At ff_hot a droop of 0.32 V that rests 20 µs pulls POR_N low 2.7 µs after it starts, and RST_N
+with it. The same run with steps held at 20 ns gave the same figures. The likely cause, not yet
+probed on the monitor's nodes, is the fast-fall path: C_FALL pulls node D about 0.3 V below VSS
+on such a droop, which at ff and 125 °C is near M_FALL's LVT threshold, so M_FALL pulls KF down
+slowly and latches the monitor low unless VDD returns first. The path fires on the depth of a
+fall whatever level it ends at. The row `droop_hold` stands in
+`signoff/pending` until the monitor's fast path is changed.
+
 ## Planted monitor fault masked by the detector
 
 The first planted fault took LOWB off PG and FILT only. The collapse rows still passed at every
