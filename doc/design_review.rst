@@ -333,7 +333,10 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - the run time of ``.ci/run`` on a clean clone, recorded in the README; both columns in
        ``doc/crossings.md``
      - Met: 27 minutes on 8 cores. The benches' CPU time fell from 12,318 to 4,481 s on
-       the same design, and no figure moved by more than its resolution.
+       the same design, and no figure moved by more than its resolution. The resized comparator
+       took a later run to 31 min 42 s, and the drop, collapse and droop decks now hold 40 ns
+       steps only on their fast edges: 22 min 55 s with the droop bench added, the faults' phase
+       from 753 to 292 s.
    * - 36
      - No row timed the comparator once the monitor's fast path asserted the drop bench's fall,
        and CMP took 2.07 µs at ss_cold from 1.98 V to a 1.45 V floor.

@@ -37,7 +37,8 @@ netlists.
 ## Results
 
 Every figure below comes from `signoff run signoff/bor.toml` through `.ci/run` on a clean clone,
-run on 2026-12-26 (27 min 14 s of wall time on 8 cores, both configurations SIGNOFF PASS), with
+run on 2026-12-26 (22 min 55 s of wall time on 8 cores; `signoff/bor_cmp.toml` SIGNOFF PASS, and
+`signoff/bor.toml` SIGNOFF OPEN with `droop_hold` its one open row), with
 bor_bias, bor_cmp, bor_clamp and bor_por extracted from their layouts
 (wiring capacitance) and the divider and sequencer simulated from their schematics with the kit's
 devices ("extracted" in the last column). Rows marked (own) are the project's own. Trip figures
@@ -54,7 +55,7 @@ the worst.
 | `hysteresis` | static rising less falling trip | 20 to 50 mV | 31.4 mV | 29.9 mV | 24.0 mV | extracted |
 | `hysteresis_mismatch` (own) | the same, 30 fixed-seed mismatch samples | 20 to 50 mV | 27.2 to 36.6 mV | – | – | extracted |
 | `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | extracted |
-| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 0.35 µs | 0.54 µs | 0.25 µs | extracted |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 0.35 µs | 0.54 µs | 0.27 µs | extracted |
 | `assert_shallow` (own) | trip − 50 mV to CMP low at 1 V/µs to a 1.45 V floor, from 1.71 and 1.98 V | at most 2 µs | 1.29 µs | 1.40 µs | 1.38 µs | extracted |
 | `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 9.2e-4 | 6.7e-4 | 4.9e-5 | extracted |
 | `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 2.71 µs | 1.36 µs | 3.66 µs | extracted |
@@ -74,7 +75,7 @@ the worst.
 | `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.33 V | 1.41 V | 1.26 V | extracted |
 | `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low, from 1.71 and 1.98 V | at most 1.5 µs | 0.09 µs | 0.27 µs | −0.06 µs | extracted |
 | `collapse_assert` (own) | VDD at which RST_N falls below 10 % of VDD on a 1 V/µs fall to 0 V | at least 1.0 V | 1.29 V | 1.11 V | 1.53 V | extracted |
-| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests of 1 and 20 µs | at most 0.1 | 5.8e-5 | 8.7e-5 | 7.3e-5 | extracted |
+| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests of 1 and 20 µs | at most 0.1 | 6.7e-5 | 3.8e-4 | 7.1e-5 | extracted |
 | `collapse_release` (own) | CLK rising edges from the release after each of those returns to RST_N rising | 4 | 4 | 4 | 4 | extracted |
 | `droop_hold` (own) | lowest RST_N/VDD and POR_N/VDD on a droop to 1.66 V from the corner supply and from 1.98 V, 10 V/µs and 10 ns edges, rests of 0.3 and 20 µs | at least 0.9 | 0.996 | 0.995 | −0.011 (unmet) | extracted |
 | `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs from 0 V | at most 0.1 | 6.1e-5 | 0.055 | 6.5e-5 | extracted |
@@ -116,6 +117,11 @@ a crossing outside the three corners, it takes 2.44 and 2.85 µs, which stands o
 so OK falls with the monitor. Where the fast-fall path fires first, that is before VDD reaches
 OK's threshold, hence the negative figure at ff_hot. The detector's own pull-down is as slow as
 before.
+
+The same fast-fall path fires on the depth of a fall whatever level it ends at. The droop bench
+takes VDD from its starting level to 1.66 V, above the window, at 10 V/µs or in 10 ns, and at
+ff_hot a rest of 20 µs there pulls RST_N and POR_N to 0. That row, `droop_hold`, is the one open
+row of `signoff/bor.toml` and waits for the monitor's next change.
 
 The row `core_hysteresis` comes from `signoff run signoff/bor_cmp.toml` of the same run, with the
 core, its bias and the clamp extracted. All four drawn cells pass DRC (KLayout and Magic), LVS and

@@ -117,7 +117,7 @@ asserted by the comparator at every corner.
 ## Characteristics
 
 Every figure comes from `signoff run` on each configuration in `signoff/`, run on 2026-12-26
-through `.ci/run` on a clean clone (27 min 14 s on 8 cores). The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V,
+through `.ci/run` on a clean clone (22 min 55 s on 8 cores). The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V,
 −40 °C, high poly resistance and capacitance) and ff_hot (ff, 1.98 V, 125 °C, low resistance and
 capacitance). Rows taken at 1.71 and 1.98 V show the worse of the two supplies. Rows marked (own)
 are the project's additions to the specification. The source column says what was simulated:
@@ -133,7 +133,7 @@ SystemVerilog in Icarus, and "routed" is the stock OpenROAD flow's final layout.
 | `hysteresis` | rising less falling trip | 20 to 50 mV | 31.4 mV | 29.9 mV | 24.0 mV | extracted |
 | `hysteresis_mismatch` (own) | the same, 30 fixed-seed mismatch samples | 20 to 50 mV | 27.2 to 36.6 mV | | | extracted |
 | `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | extracted |
-| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs | at most 2 µs | 0.35 µs | 0.54 µs | 0.25 µs | extracted |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs | at most 2 µs | 0.35 µs | 0.54 µs | 0.27 µs | extracted |
 | `assert_shallow` (own) | trip − 50 mV to CMP low at 1 V/µs to a 1.45 V floor | at most 2 µs | 1.29 µs | 1.40 µs | 1.38 µs | extracted |
 | `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 9.2e-4 | 6.7e-4 | 4.9e-5 | extracted |
 | `wake_valid` | EN rising to CMP valid | at most 20 µs | 2.71 µs | 1.36 µs | 3.66 µs | extracted |
@@ -159,7 +159,7 @@ SystemVerilog in Icarus, and "routed" is the stock OpenROAD flow's final layout.
 | `ok_margin` (own) | OK's rise less the highest VDD with CMP falsely high | at least 50 mV | 1.33 V | 1.41 V | 1.26 V | extracted |
 | `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low | at most 1.5 µs | 0.09 µs | 0.27 µs | −0.06 µs | extracted |
 | `collapse_assert` (own) | VDD at RST_N low on a 1 V/µs fall to 0 V | at least 1.0 V | 1.29 V | 1.11 V | 1.53 V | extracted |
-| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests 1 and 20 µs | at most 0.1 | 5.8e-5 | 8.7e-5 | 7.3e-5 | extracted |
+| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests 1 and 20 µs | at most 0.1 | 6.7e-5 | 3.8e-4 | 7.1e-5 | extracted |
 | `collapse_release` (own) | clock edges from the release after a return to RST_N rising | 4 | 4 | 4 | 4 | extracted |
 | `droop_hold` (own) | lowest RST_N/VDD and POR_N/VDD on a fast droop to 1.66 V | at least 0.9 | 0.996 | 0.995 | −0.011 (unmet) | extracted |
 | `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs | at most 0.1 | 6.1e-5 | 0.055 | 6.5e-5 | extracted |
