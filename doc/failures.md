@@ -323,6 +323,28 @@ headroom without the mirrors' output conductance, for example a pair of higher t
 the same area, or a short cascode under the pair; each needs the 300-sample run again. The item
 stands in `signoff/pending` as `shallow_crossings`.
 
+Attempt 1, a regular-VT pair (pfet_01v8 34/2.94 in place of the LVT pair, nothing else changed),
+was run on the schematic against the present core on the schematic, from a scratch copy
+(`signoff sim signoff/bor.toml drop --corner tt,ss_cold,ff_hot --schematic --at vdd=1.71,1.98
+--at floor_v=1.45`, the same at fs_hot_lo from the scratch crossing configuration, and the trip
+bench at the three corners, fs_hot_lo and ff_hot_highrc):
+
+| figure | LVT pair (present) | regular-VT pair |
+|---|---|---|
+| CMP fall, floor 1.45 V, from 1.71 and 1.98 V, tt | 0.91, 1.04 µs | 0.99, 1.16 µs |
+| the same, ss_cold | 0.95, 1.09 µs | 1.65, 1.94 µs |
+| the same, ff_hot | 1.01, 1.13 µs | 0.82, 0.96 µs |
+| the same, fs, 125 °C | 1.96, 2.25 µs | 0.91, 1.09 µs |
+| hysteresis, tt, ss_cold, ff_hot | 30.7, 29.2, 23.0 mV | 30.7, 27.6, 17.2 mV |
+| hysteresis, fs 125 °C 1.71 V, ff 125 °C 1.98 V high RC | 40.1, 21.8 mV | 12.4, 17.3 mV |
+
+The higher threshold gives the pair its headroom at fs and 125 °C, and the fall there takes 0.9
+to 1.1 µs. But the hysteresis at the hot crossings falls below 20 mV, and at ss_cold the tail has
+less room at 1.45 V, so the fall slows to 1.94 µs. With the pair saturated the fold's hysteresis
+at 125 °C is much smaller than the present 40 mV at fs, which came from the triode pair's lost
+gain. A regular-VT pair therefore needs a stronger fold at high temperature that keeps tt at 31
+to 33 mV, the conflict of finding 38. It was left, and the LVT pair stays.
+
 ## Reset released on the return from a supply collapse
 
 Before the supply monitor, the collapse and power-up benches were run at tt on the macro as it
