@@ -345,6 +345,23 @@ at 125 °C is much smaller than the present 40 mV at fs, which came from the tri
 gain. A regular-VT pair therefore needs a stronger fold at high temperature that keeps tt at 31
 to 33 mV, the conflict of finding 38. It was left, and the LVT pair stays.
 
+Attempt 2 kept the LVT pair and tied its n-well to VDD instead of CS, so that the body effect
+raises its threshold (the same runs, schematic):
+
+| figure | LVT pair, well on CS (present) | LVT pair, well on VDD |
+|---|---|---|
+| CMP fall, floor 1.45 V, from 1.71 and 1.98 V, tt / ss_cold / ff_hot | 0.91, 1.04 / 0.95, 1.09 / 1.01, 1.13 µs | 0.51, 0.54 / 0.52, 0.56 / 0.43, 0.46 µs |
+| the same, fs, 125 °C | 1.96, 2.25 µs | 0.50, 0.57 µs |
+| hysteresis, tt, ss_cold, ff_hot | 30.7, 29.2, 23.0 mV | 29.4, 28.3, 16.1 mV |
+| hysteresis, fs 125 °C 1.71 V, ff 125 °C 1.98 V high RC | 40.1, 21.8 mV | 12.0, 15.9 mV |
+
+The fall is twice as fast at every corner, also because CS no longer carries the pair's well,
+but the hysteresis at 125 °C falls to 12 to 16 mV as with the regular-VT pair. Both attempts show
+that the present hysteresis at ff_hot and at fs, 125 °C rests on the pair working near or in
+triode. A saturated pair is the cure for the slow fall only together with a fold whose
+hysteresis holds at 125 °C, which the next change of the core must find (it also moves the
+matching and the well strap that the planted fault `nwell_strap` guards). Left.
+
 ## Reset released on the return from a supply collapse
 
 Before the supply monitor, the collapse and power-up benches were run at tt on the macro as it
