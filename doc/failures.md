@@ -362,6 +362,15 @@ triode. A saturated pair is the cure for the slow fall only together with a fold
 hysteresis holds at 125 °C, which the next change of the core must find (it also moves the
 matching and the well strap that the planted fault `nwell_strap` guards). Left.
 
+Attempt 3 kept attempt 2's well on VDD and strengthened the fold, M8 and M9 at 3.1/15 (α = 1.24
+instead of 1.12). The trip bench on the schematic gave 69.6, 65.1 and 45.1 mV of hysteresis at
+tt, ss_cold and ff_hot, 36.7 mV at fs, 125 °C and 44.1 mV at ff, 125 °C, 1.98 V, high RC, and the
+fall at ss_cold from 1.98 V took 0.60 µs. The fold now holds at 125 °C, but tt is far above the
+window's centre. Between the two values of α the hysteresis moves by about 3.4 mV at tt and
+2 mV at fs, 125 °C for each 0.01 of α, so an α near 1.16 would put fs, 125 °C near 20 mV and tt
+near 42 mV, an estimate from these two runs and not a run. That leaves little room for the
+300-sample spread at either end. Left.
+
 ## Reset released on the return from a supply collapse
 
 Before the supply monitor, the collapse and power-up benches were run at tt on the macro as it
