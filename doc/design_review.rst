@@ -433,8 +433,11 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        monitor's fast-fall path does not fire, so RST_N took 2.44 µs too. The LVT pair works in
        triode there, about 30 mV under its sources, over regular-VT NMOS diodes at 0.55 V.
      - serious
-     - Not made yet: headroom under the pair (mirrors with a lower gate voltage, or a pair with
-       a higher threshold), weighed against the matching of rows 30 and 32.
+     - Not made yet: headroom under the pair, weighed against the matching of rows 30 and 32.
+       Three attempts on the schematic (a regular-VT pair, the pair's well on VDD, and that well
+       with a stronger fold) made the fall fast but showed that the present hysteresis at
+       125 °C rests on the triode pair; a saturated pair needs a fold that holds at 125 °C
+       without widening at tt.
      - crossing runs of the drop bench with a 1.45 V floor, ``doc/crossings.md``, section "The
        resized comparator at the crossings"
      - Open, listed as ``shallow_crossings`` in ``signoff/pending``. The three corners hold
