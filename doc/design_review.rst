@@ -314,7 +314,9 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Open: the bench, run on the macro as drawn, confirms it only with a rest of 20 µs (lowest
        RST_N/VDD −0.011 at ff_hot, 0.995 or more at tt and ss_cold, 0.996 at ff_hot with a rest
        of 0.3 µs). ``droop_hold`` stands in ``signoff/pending`` until the monitor's fast path
-       changes.
+       changes. A path that compares the fall's depth with the HVT-to-LVT PMOS threshold step
+       meets it on the schematic at the three corners and the crossings and waits for the
+       monitor's redraw (failure notes).
    * - 34
      - The monitor's threshold overlaps the brown-out window at fs, −40 °C (1.604 to 1.671 V
        rising over 30 samples) and falls to 0.944 V at sf, 125 °C.

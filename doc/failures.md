@@ -446,6 +446,53 @@ slowly and latches the monitor low unless VDD returns first. The path fires on t
 fall whatever level it ends at. The row `droop_hold` stands in
 `signoff/pending` until the monitor's fast path is changed.
 
+## A fast-fall path that reads the fall's depth
+
+The droop record above was probed on the monitor's nodes at ff_hot, from 1.98 V to 1.66 V at
+10 V/µs with a 20 µs rest, on the schematic (`signoff sim signoff/bor.toml droop --corner ff_hot
+--schematic --at start_v=1.98 --at fall=0 --at rest=20u`, its deck rerun with the nodes saved).
+C_FALL takes D to −0.30 V within the 32 ns edge. The old M_FALL (nfet_01v8_lvt 2/1) needs only
+0.16 V of gate drive at 4 nA at ff and 125 °C, so KF falls to 0.84 V after 0.1 µs and LOWB and
+POR_N are low 0.3 µs into the droop. On the schematic that is close to the short rest of
+0.3 µs, while the extracted macro took 2.7 µs. The boosted level decision was not tried, because
+it needs a falling threshold of 1.25 V or more and the static detector falls at 1.14 V at ff_hot
+and 0.89 V at sf, 125 °C. The depth path was reworked instead. Every figure below is from the
+schematic, on a scratch copy:
+
+| attempt | circuit | result |
+|---|---|---|
+| A | regular PMOS against an LVT PMOS threshold step, detector's source on an LVT diode (DC screen only) | step 0.23 V at ss, −40 °C to 0.48 V at fs, 125 °C, too shallow at the slow PMOS corners, and the output cannot rise above the LVT diode (0.22 V at ff, 125 °C) |
+| screen | regular PMOS less LVT NMOS, and an NMOS threshold plus a PTAT term, at nine process and temperature points (DC) | 0.44 to 0.68 V, and 0.60 to 0.67 V, too deep for a passive coupling; the HVT-to-LVT PMOS step (0.34 to 0.56 V) was the only one inside 0.35 to 0.60 V |
+| B1 | D holds the level before the fall (C_FALL to VSS, R_D to VDD); FG one LVT PMOS threshold below VDD, coupled to VDD by a 4 × 4 µm MIM; M_FALL a pfet_01v8_hvt 0.42/8 with source and well on D and gate on FG | trips about 0.1 V deeper than the DC step; a 1 V/µs collapse from 1.71 V asserted at 0.95, 1.05 and 0.82 V (tt, ss_cold, ff_hot), because M_FALL's gate load let FG lag VDD |
+| B2 | B1 with M_FALL 0.42/4 and a 10 × 10 µm MIM on FG | meets every budget at the three corners, below |
+
+B2's changes to the monitor's device table: M_FALL becomes pfet_01v8_hvt 0.42/4 (drain KFB, gate
+FG, source and body D); new M_FALLREF pfet_01v8_lvt 0.42/20 (FG diode from VDD), M_FALLREFSINK
+nfet_01v8 0.42/8 (FG to VSS, gate NA), M_FALLSINK nfet_01v8 0.42/8 (KFB to VSS, gate NA) and
+M_KFN nfet_01v8 0.42/0.5 (KF to VSS, gate KFB); M_KFBP and M_KFBN removed; C_FALL 20 × 20 µm
+from D to VSS; new C_FG 10 × 10 µm from FG to VDD; R_D's 24 units from D to VDD. The FG branch
+adds one reference copy, about 4 nA.
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `droop_hold` (lowest of its 8 cases) | 0.9954 | 0.9953 | 0.9955 |
+| `collapse_assert` | 1.180 V | 1.184 V | 1.264 V |
+| `ok_fall` from 1.71 and 1.98 V | 0.19, −0.09 µs | 0.18, −0.10 µs | 0.22, −0.05 µs |
+| `por_rise`, `por_fall` | 1.321, 1.271 V | 1.395, 1.346 V | 1.183, 1.143 V |
+| `por_idd` | 33.5 nA | 29.0 nA | 60.1 nA |
+| `assert_delay` from 1.71 and 1.98 V | 0.70, 0.18 µs | 0.36, 0.08 µs | 0.78, 0.29 µs |
+| `assert_shallow` from 1.71 and 1.98 V | 0.91, 1.05 µs | 0.95, 1.09 µs | 0.99, 1.12 µs |
+
+`collapse_hold` stayed at most 6.5e-5, `collapse_release` and `powerup_release` at 4 edges, and
+`powerup_hold` and `por_low` under 9e-5. At the twelve crossings `droop_hold` read 0.9951 to
+0.9993 with a 20 µs rest (the 0.3 µs rest was not run there). The fall that trips the path at
+10 V/µs lies at 0.34 to 0.58 V over the points tried (sf, −40 °C is the shallowest, only 10 to
+50 mV deeper than the 0.33 V droop), and at 1 V/µs it lies about 0.15 V deeper, so a collapse from
+1.71 V at ff or fs and 125 °C is asserted at about 1.00 V. B2 is not in the design yet, because
+bor_por must be redrawn with it and every row run on its extraction. On the schematic,
+`por_unhooked` did not make `collapse_hold` fail at tt, with the old monitor as with B2, so the
+fault must be checked again on the redrawn monitor.
+
 ## Planted monitor fault masked by the detector
 
 The first planted fault took LOWB off PG and FILT only. The collapse rows still passed at every
