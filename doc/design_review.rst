@@ -337,8 +337,8 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Met: 27 minutes on 8 cores. The benches' CPU time fell from 12,318 to 4,481 s on
        the same design, and no figure moved by more than its resolution. The resized comparator
        took a later run to 31 min 42 s, and the drop, collapse and droop decks now hold 40 ns
-       steps only on their fast edges: 22 min 55 s with the droop bench added, the faults' phase
-       from 753 to 292 s.
+       steps only on their fast edges: 22 min 55 s and 27 min 25 s on two clean runs with the
+       droop bench added, the faults' phase from 753 to 292 and 402 s.
    * - 36
      - No row timed the comparator once the monitor's fast path asserted the drop bench's fall,
        and CMP took 2.07 µs at ss_cold from 1.98 V to a 1.45 V floor.

@@ -406,7 +406,9 @@ moved by up to one old step of 20 ns. The old run put the assertion at ff_hot at
 0.9 V floor and at 1.5282 V with a 0 V floor, though both falls are the same down to 0.9 V; the
 new run gives 1.5283 V for both. The 12 drop runs took 460 s of CPU instead of 1,669 s, and the
 12 collapse runs 292 s instead of about 750 s. The next clean run of `.ci/run`, with the droop bench's 24
-runs added, took 22 min 55 s (spec 1048 s, faults 292 s).
+runs added, took 22 min 55 s (spec 1048 s, faults 292 s), and a later one of the same benches,
+with the same figures, 27 min 25 s (spec 1204 s, faults 402 s): the machine's own speed moves a
+run by some 20 %.
 
 ### The sequencer at long steps
 
