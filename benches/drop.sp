@@ -2,14 +2,21 @@ drop: reset assertion on a fast supply drop
 .include spice/bor_top.spice
 .include benches/fixture.spice
 .param en_at=5u en_off=1 vref_v=0.4 clk_at=2u
-.param t_bottom={40u + (vdd - 1.5)/1k} t_back={40u + 2*(vdd - 1.5)/1k}
-.param floor_v=1.2
+.param t_bottom={40u + (vdd - 1.5)/1k} t_back={t_bottom + (vdd - 1.5)/10k}
+.param floor_v=1.2 below_trip=0
 .param t_drop={t_back + 180u} t_low={t_drop + (vdd - floor_v)/1meg} t_end={t_drop + 10u}
 
-* find the trip on a slow dip from the corner supply, hold it while reset is released,
+* find the trip on a slow dip from the corner supply, return, hold while reset is released,
 * then fall at 1 V/us to the floor and stay there
-vdd vdd 0 pwl(0 {vdd} 40u {vdd} {t_bottom} 1.5 {t_back} {vdd} {t_drop} {vdd} {t_low} {floor_v}
+vramp ramp 0 pwl(0 {vdd} 40u {vdd} {t_bottom} 1.5 {t_back} {vdd} {t_drop} {vdd} {t_low} {floor_v}
 + {t_end} {floor_v})
+
+* A below_trip above 0 stops the fall that far below the falling trip that this deck finds,
+* in place of floor_v. VDD is tracked while CMP is high on the slow dip and held from its fall.
+ctrip trip 0 1p
+rtrip trip 0 1T
+btrack 0 trip i = (time < t_bottom && v(xdut.cmp) > 0.5*v(vdd)) ? 1e-4*(v(vdd) - v(trip)) : 0
+bvdd vdd 0 v = (below_trip > 0 && time > t_drop) ? max(v(ramp), v(trip) - below_trip) : v(ramp)
 * Step near 40 ns from the drop on, because longer steps move the reset's timing on the 1 V/us
 * fall by up to 50 ns. Each corner of this flat source, repeated to the end, is a breakpoint.
 * Elsewhere steps reach 1 us.
@@ -18,10 +25,10 @@ vgrid grid 0 pwl(0 0 40n 0) r=0 td={t_drop}
 
 .control
 set num_threads=1
-save v(vdd) v(rst_n) v(xdut.cmp) v(xdut.ok)
+save v(vdd) v(rst_n) v(xdut.cmp) v(xdut.ok) v(trip)
 run
 let level = v(vdd)[0]
-let t_drop = 40u + 2*(level - 1.5)/1k + 180u
+let t_drop = 40u + 1.1*(level - 1.5)/1k + 180u
 
 * falling trip of this deck
 let cmp_mid = v(xdut.cmp) - 0.5*v(vdd)
@@ -47,6 +54,11 @@ meas tran t_rst_low when rst_low=0 fall=1 td=$&t_check
 meas tran t_cmp_low when cmp_low=0 fall=1 td=$&t_check
 meas tran t_ok_low when ok_low=0 fall=1 td=$&t_check
 
+* VDD at the end, the floor that the fall reached
+let points = length(time)
+let floor_end = v(vdd)[points-1]
+let below_mv = (vtrip - floor_end)*1000
+
 * failing figure when the trip, the release or the assertion is missing
 let delay_us = (t_rst_low - t_cross)*1e6
 if t_trip = 0 or released < 0.9 or t_rst_low = 0
@@ -64,5 +76,7 @@ echo "delay_us = $&delay_us"
 echo "cmp_fall_us = $&cmp_us"
 echo "ok_fall_us = $&ok_us"
 echo "released_frac = $&released"
+echo "floor_end_v = $&floor_end"
+echo "floor_below_mv = $&below_mv"
 .endc
 .end

@@ -1,0 +1,7 @@
+* Drop stub with the ports of the macro before POR_N
+
+.subckt bor_top VDD VSS EN TRIM2 TRIM1 TRIM0 VREF CLK RST_N
+bcmp cmp VSS v = v(VDD) > 1.6 ? v(VDD) : 0
+bok ok VSS v = v(VDD)
+brst_n RST_N VSS v = v(VDD)
+.ends bor_top
