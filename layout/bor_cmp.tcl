@@ -2,13 +2,13 @@
 
 # device sizes (um)
 set w_tail1 5;      set l_tail1 2
-set w_pair 34;      set l_pair 2.94
-set w_diode 7.2;    set l_mirror 6
-set w_mirror 14.4
+set w_pair 28;      set l_pair 3.57
+set w_diode 6;      set l_mirror 5
+set w_mirror 12
 set w_tail2 2;      set l_tail2 2
-set w_load_diode 2.5
-set w_load_cross 2.8
-set l_load 15
+set w_load_diode 1.77
+set w_load_cross 2.0
+set l_load 10.6
 set l_dummy 3
 set w_stage 0.5;    set l_stage 15
 set w_sink 1;       set l_sink 4
@@ -66,7 +66,7 @@ track $y_g12 $mirror_x0 $mirror_x1
 
 # load stage and second stage PMOS, C well
 # The dummies are short. They give M8 and M9 the same neighbours as M7 and M10, and a full L
-# would widen the row and the C well by 24 um.
+# would widen the row and the C well by 15 um.
 set y2 [expr {$ring_y1 + 2.7}]
 set units [list \
     XDUMC_1 $pfet_lvt $w_load_cross $l_dummy bottom  XM8 $pfet_lvt $w_load_cross $l_load top \
@@ -103,10 +103,6 @@ gate XM2 bottom $y_lgb
 # C well and its tap
 tapline nsc nsd $load_x0 $y_ctap $load_right $y_ctap
 rect nwell [expr {$load_x0 - 0.4}] [expr {$y2 - 0.9}] [expr {$load_right + 0.3}] [expr {$y_ctap + 0.4}]
-
-# join the load stage
-track $y_lgb [pin_x XM8 d] [pin_x XM2 g]
-track $y_lga [pin_x XM8 g] [pin_x XM1 g]
 
 # second stage NMOS and inverter NMOS, own p-tap ring
 set n2_x0 [expr {$load_right + 2.0}]
@@ -261,7 +257,8 @@ track $y_tg $x_td [pin_x XMINVP g]
 drop $x_cs $y_td $y_pa $y_pb
 
 # join A, B and C to the VDD row
-# The risers drop from the park switches and TAIL2, which sit over the right end of the load row.
+# The risers drop from the park switches and TAIL2, at or past the right end of the load row, and
+# the load row's gate tracks run out to them.
 # A and B run over the same span of the mirror row, and the A riser starts level with B's track,
 # so that both nets carry the same wiring.
 set mirror_a0 [pin_x XM5_1 d]
@@ -269,6 +266,8 @@ set mirror_a1 [expr {max([pin_x XM5_4 d], $x_ta, $x_tb)}]
 track $y_a $mirror_a0 $mirror_a1
 track $y_b $mirror_a0 $mirror_a1
 riser $x_ta $y_b $y_a
+track $y_lga [pin_x XM8 g] [expr {max([pin_x XM1 g], $x_ta)}]
+track $y_lgb [pin_x XM8 d] [expr {max([pin_x XM2 g], $x_tb)}]
 drop $x_ta $y_a $y_lga $y_td
 drop $x_tb $y_b $y_lgb $lane(b) $y_td
 track $y_ctap $x_tc $x_tc

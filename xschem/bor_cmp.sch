@@ -28,32 +28,32 @@ C {devices/lab_pin.sym} 120 -420 0 1 {name=l101 sig_type=std_logic lab=CS}
 C {devices/lab_pin.sym} 80 -450 0 0 {name=l102 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 120 -480 0 1 {name=l103 sig_type=std_logic lab=VDD}
 T {third unit} 145 -462 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -150 0 0 {name=M11 W=34 L=2.94 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -150 0 0 {name=M11 W=28 L=3.57 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l8 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l9 sig_type=std_logic lab=CS}
-T {100 um2 for offset; W/L 11.6 keeps it out of triode at fs, 125 C; well on CS} 45 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 -150 0 0 {name=M12 W=34 L=2.94 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {100 um2 for offset; W/L 7.8 lifts CS for headroom at fs, 125 C; well on CS} 45 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 -150 0 0 {name=M12 W=28 L=3.57 body=CS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l10 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l11 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l12 sig_type=std_logic lab=CS}
 T {matches M11} 245 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 100 0 0 {name=M13 W=7.2 L=6 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 100 0 0 {name=M13 W=6 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {regular VT at 43 um2 for matching} 45 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 100 0 0 {name=M14 W=7.2 L=6 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {regular VT, 30 um2: L 5 keeps the gate load on N11 light, units 3 um wide for matching} 45 88 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 100 0 0 {name=M14 W=6 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l16 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l17 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {matches M13} 245 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 100 0 0 {name=M5 W=14.4 L=6 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 100 0 0 {name=M5 W=12 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l19 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l20 sig_type=std_logic lab=N11}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {2x M13: the load stage runs at twice the pair current} 445 88 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 100 0 0 {name=M6 W=14.4 L=6 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 100 0 0 {name=M6 W=12 L=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l22 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l23 sig_type=std_logic lab=N12}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -64,22 +64,22 @@ C {devices/lab_pin.sym} 520 -270 0 1 {name=l25 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l26 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l27 sig_type=std_logic lab=VDD}
 T {LVT: headroom down to 1.2 V} 545 -312 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 400 -150 0 0 {name=M7 W=2.5 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 400 -150 0 0 {name=M7 W=1.77 L=10.6 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l28 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l29 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l30 sig_type=std_logic lab=C}
-T {LVT in strong inversion, long and narrow: low gm/Id cuts the referred mismatch, and LVT keeps the headroom at ss, -40 C} 445 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 -150 0 0 {name=M8 W=2.8 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT in strong inversion, long and narrow: low gm/Id cuts the referred mismatch, LVT keeps the headroom at ss, -40 C, and 19 um2 keeps A and B quick} 445 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 -150 0 0 {name=M8 W=2.0 L=10.6 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l31 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l32 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l33 sig_type=std_logic lab=C}
-T {alpha 1.12 sets the static hysteresis} 645 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -150 0 0 {name=M9 W=2.8 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {alpha 1.13 sets the static hysteresis} 645 -162 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -150 0 0 {name=M9 W=2.0 L=10.6 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l34 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l35 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l36 sig_type=std_logic lab=C}
 T {matches M8} 845 -162 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -150 0 0 {name=M10 W=2.5 L=15 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -150 0 0 {name=M10 W=1.77 L=10.6 body=C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l37 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l38 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1020 -180 0 1 {name=l39 sig_type=std_logic lab=C}

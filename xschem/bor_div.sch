@@ -922,3 +922,9 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 760 1020 0 1 {name=l220 sig_type=std_logic lab=VTAP}
 C {devices/lab_pin.sym} 760 1080 0 1 {name=l221 sig_type=std_logic lab=VSS}
 T {estimated wire load: about 150 um of route to the comparator} 860 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1250 0 0 {name=C_SPEEDUP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1220 0 1 {name=l222 sig_type=std_logic lab=VTAP}
+C {devices/lab_pin.sym} 760 1280 0 1 {name=l223 sig_type=std_logic lab=VDD}
+T {7x7 MIM, 0.1 pF, bottom plate on VDD: it carries a fast VDD edge to the tap,
+which the string alone lets lag 0.3 us behind VDD at ss, -40 C. Sized under full
+compensation, so the tap never moves by more than k times a VDD step.} 860 1200 0 0 0.2 0.2 {}
