@@ -1,10 +1,13 @@
-collapse: supply collapse and return at 1 V/us
+collapse: supply collapse and return
 .include spice/bor_top.spice
 .include benches/fixture.spice
 .param en_at=5u en_off=1 vref_v=0.4 clk_at=2u
-.param floor_v=0 rest=1u
-.param t_fall=180u t_bottom={t_fall + (vdd - floor_v)/1meg}
-.param t_top={t_bottom + rest + (vdd - floor_v)/1meg} t_end={t_top + 180u}
+.param floor_v=0 rest=1u fall=0
+
+* A fall of 0 takes the edges at 1 V/us, any other value is the time of each edge.
+.param edge={fall > 0 ? fall : (vdd - floor_v)/1meg}
+.param t_fall=180u t_bottom={t_fall + edge}
+.param t_top={t_bottom + rest + edge} t_end={t_top + 180u}
 
 * release reset at the corner supply, fall to floor_v, rest, return and hold for the next release
 * ngspice reads floor as its function, so the bottom is floor_v.
@@ -32,7 +35,11 @@ run
 let level = v(vdd)[0]
 let lowest = vecmin(v(vdd))
 let t_fall = 180u
-let t_bottom = t_fall + (level - lowest)/1e6
+
+* bottom of the fall, where VDD first comes within 1 mV of its lowest
+let near_bottom = lowest + 1m
+let t_bottom = t_fall
+meas tran t_bottom when v(vdd)=$&near_bottom fall=1 td=$&t_fall
 
 * check reset released before the fall
 let rst_ratio = v(rst_n)/(v(vdd) + 1u)
@@ -47,13 +54,13 @@ let t_rst_low = 0
 let t_por_low = 0
 meas tran t_rst_low when rst_low=0 fall=1 td=$&t_fall to=$&t_bottom
 meas tran t_por_low when por_low=0 fall=1 td=$&t_fall to=$&t_bottom
-let assert_v = level - (t_rst_low - t_fall)*1e6
-let por_low_v = level - (t_por_low - t_fall)*1e6
-if t_rst_low = 0 or assert_v < 0
-  let assert_v = 0
+let assert_v = 0
+let por_low_v = 0
+if t_rst_low > 0
+  meas tran assert_v find v(vdd) at=$&t_rst_low
 end
-if t_por_low = 0 or por_low_v < 0
-  let por_low_v = 0
+if t_por_low > 0
+  meas tran por_low_v find v(vdd) at=$&t_por_low
 end
 
 * flag RST_N below 10 % of VDD at any point from the fall on

@@ -30,6 +30,10 @@ tcltest::test shallow {dip to 0.9 V with a 20 us rest, window from the bottom} -
     collapse collapse_top_shallow.spice {floor_v 0.9 rest 20u}
 } -result {{} 1.00 1.50 1 0.350 4 1.25}
 
+tcltest::test fast {dip to 0 V on 0.3 us edges, the bottom and the window follow the edge time} -body {
+    collapse collapse_top_fast.spice {fall 300n}
+} -result {{} 1.00 1.20 1 0.250 4 0.90}
+
 tcltest::test wave {the datasheet's waveform has time and four signals} -body {
     collapse collapse_top_known.spice
     set file [open [file join [tcltest::temporaryDirectory] collapse_collapse_top_known collapse_wave.txt]]
