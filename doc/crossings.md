@@ -29,8 +29,8 @@ the other blocks as schematics.
 ## Results
 
 The tables of this section were run before the comparator was resized for matching. The section
-"The resized comparator at the crossings" below gives the trips, tail start-up and assertion
-times of the resized comparator.
+"The comparator at the crossings" below gives the trips, tail start-up and assertion times of
+the comparator as it stands.
 
 Trips, assertion and tail start-up:
 
@@ -80,74 +80,80 @@ OK rises for good at 1.454 V at sf, −40 °C, 4 mV above the 1.45 V that the pl
 `ok_margin` and `low_hold` rows hold there, because CMP is valid well below it. At the fast and
 hot crossings OK rises below 1.21 V and does not fall again above the deck's 1.2 V floor.
 
-## The resized comparator at the crossings
+## The comparator at the crossings
 
-After the comparator was resized for matching, the trip, tailstart and drop benches were run again
-at the twelve crossings, from a clean build of the project with the bias, core, clamp and monitor
-extracted, on 2026-12-26:
+The comparator as it stands (pair 28/3.57, mirrors 6/5 and 12/5, loads 1.77/10.6 and 2.0/10.6,
+α 1.13, and the divider's 0.1 pF speed-up capacitor) was run at the twelve crossings from the
+project root, with bias, core, clamp and monitor extracted, on 2026-12-27:
 
-    signoff sim CROSS.toml trip tailstart --corner CROSSINGS --samples 0 -j 4
-    signoff sim CROSS.toml drop --corner CROSSINGS --samples 0 --at vdd=1.71,1.98 --at floor_v=1.2,1.45 -j 4
+    signoff sim CROSS.toml trip tailstart --corner CROSSINGS --samples 0 -j 3
+    signoff sim CROSS.toml drop --corner CROSSINGS_BUT_HI --samples 0 --at vdd=1.71,1.98 -j 6
+    signoff sim CROSS.toml drop --corner fs_hot_lo --samples 0 --at vdd=1.71,1.98 --at below_trip=0.051 -j 2
 
-with CROSSINGS the list at the top of this file (8 and 36 minutes of wall time). The drop bench
-sets its own starting supply, so the crossings that differ only in supply give the same drop
-figures. `delay_us` is the locked `assert_delay` figure (RST_N, floor 1.2 V) and `cmp_fall_us` with
-a 1.45 V floor the own row `assert_shallow` (CMP), both from VDD passing 50 mV below the trip.
+with CROSSINGS the list at the top of this file and CROSSINGS_BUT_HI the same without sf_hot_hi
+and fs_hot_hi (11, 4 and 2 minutes of wall time beside other runs). The drop bench sets its own
+starting supply, so the crossings that differ only in supply give the same drop figures, and the
+`_hi` rows repeat their `_lo` rows. The drop bench runs each of its three rows: `assert_delay`
+(RST_N, a fall to 1.2 V), `assert_shallow` (CMP, a fall to 1.45 V) and `assert_near_trip`
+(RST_N, the floor held 60 mV below the deck's own falling trip), all timed from VDD passing 50 mV
+below that trip. CMP is given for the last as well.
 
-| crossing | falling trip (V) | rising trip (V) | hysteresis (mV) | tail_start | RST_N, floor 1.2 V, from 1.71 and 1.98 V (µs) | CMP, floor 1.45 V, from 1.71 and 1.98 V (µs) |
-|---|---|---|---|---|---|---|
-| ss_hot_lo | 1.6016 | 1.6326 | 31.0 | 0.9996 | 0.32, 0.04 | 1.12, 1.29 |
-| ss_cold_hi | 1.6015 | 1.6314 | 29.9 | 0.9990 | 0.65, 0.17 | 1.04, 1.24 |
-| ff_cold_lo | 1.6030 | 1.6300 | 26.9 | 0.9987 | 0.37, 0.10 | 1.12, 1.35 |
-| ff_hot_lo | 1.6053 | 1.6286 | 23.3 | 0.9994 | 0.25, −0.01 | 1.32, 1.54 |
-| sf_cold_lo | 1.6018 | 1.6313 | 29.4 | 0.9990 | 0.40, 0.12 | 0.98, 1.15 |
-| fs_cold_lo | 1.6031 | 1.6297 | 26.6 | 0.9988 | 0.48, 0.15 | 1.15, 1.41 |
-| sf_hot_lo | 1.6009 | 1.6336 | 32.7 | 0.9995 | 0.26, −0.00 | 1.07, 1.24 |
-| sf_hot_hi | 1.6009 | 1.6336 | 32.7 | 0.9995 | 0.26, −0.00 | 1.07, 1.24 |
-| fs_hot_lo | 1.5948 | 1.6382 | 43.5 | 0.9995 | 0.28, 0.03 | **2.44, 2.85** |
-| fs_hot_hi | 1.5948 | 1.6382 | 43.5 | 0.9995 | 0.28, 0.03 | **2.44, 2.85** |
-| ss_cold_lowrc | 1.6015 | 1.6314 | 29.9 | 0.9997 | 0.78, 0.18 | 0.89, 1.06 |
-| ff_hot_highrc | 1.6057 | 1.6284 | 22.7 | 0.9988 | 0.24, −0.02 | 1.46, 1.69 |
+| crossing | falling trip (V) | rising trip (V) | hysteresis (mV) | tail_start | RST_N, floor 1.2 V, from 1.71 and 1.98 V (µs) | CMP, floor 1.45 V (µs) | RST_N, floor 60 mV below the trip (µs) | CMP, the same (µs) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_lo | 1.5994 | 1.6349 | 35.5 | 0.9996 | 0.32, 0.06 | 0.60, 0.74 | 0.99, 0.06 | 0.99, 1.24 |
+| ss_cold_hi | 1.6001 | 1.6330 | 32.9 | 0.9990 | 0.50, 0.17 | 0.57, 0.72 | 0.93, 1.18 | 0.92, 1.17 |
+| ff_cold_lo | 1.6018 | 1.6312 | 29.4 | 0.9987 | 0.38, 0.10 | 0.58, 0.74 | 0.94, 1.18 | 0.93, 1.17 |
+| ff_hot_lo | 1.6048 | 1.6292 | 24.4 | 0.9994 | 0.27, −0.01 | 0.68, 0.82 | 1.09, −0.01 | 1.09, 1.32 |
+| sf_cold_lo | 1.6006 | 1.6326 | 32.0 | 0.9990 | 0.40, 0.11 | 0.53, 0.66 | 0.86, 0.90 | 0.86, 1.09 |
+| fs_cold_lo | 1.6017 | 1.6312 | 29.6 | 0.9988 | 0.51, 0.15 | 0.61, 0.77 | 0.97, 1.21 | 0.96, 1.20 |
+| sf_hot_lo | 1.5989 | 1.6358 | 37.0 | 0.9995 | 0.26, −0.01 | 0.57, 0.70 | 0.96, −0.01 | 0.95, 1.19 |
+| sf_hot_hi | 1.5989 | 1.6358 | 37.0 | 0.9995 | 0.26, −0.01 | 0.57, 0.70 | 0.96, −0.01 | 0.95, 1.19 |
+| fs_hot_lo | 1.5958 | 1.6374 | 41.6 | 0.9995 | 0.30, 0.05 | 1.31, 1.55 | 1.98, 0.06 | 1.98, 2.31 |
+| fs_hot_hi | 1.5958 | 1.6374 | 41.6 | 0.9995 | 0.30, 0.05 | 1.31, 1.55 | 1.98, 0.06 | 1.98, 2.31 |
+| ss_cold_lowrc | 1.6000 | 1.6330 | 33.1 | 0.9997 | 0.47, 0.18 | 0.52, 0.64 | 0.81, 1.03 | 0.81, 1.03 |
+| ff_hot_highrc | 1.6052 | 1.6290 | 23.8 | 0.9988 | 0.26, −0.01 | 0.70, 0.86 | 1.15, −0.01 | 1.15, 1.42 |
 
-Every trip, hysteresis, tail start-up and `assert_delay` figure holds its limit at every
-crossing. The hysteresis spans 22.7 to 43.5 mV, against 23.4 to 43.3 mV before the resize, but it
-is now narrowest at the fast hot crossings, and at ss and sf it moves by at most 3.3 mV between
-−40 and 125 °C.
-A negative delay means that the monitor's fast-fall path pulled RST_N low before VDD reached 50 mV
-below the trip.
+Every trip, hysteresis, tail start-up, `assert_delay` and `assert_shallow` figure holds its limit
+at every crossing, and `assert_near_trip` at every crossing but fs, 125 °C. A negative delay means
+that the monitor's fast-fall path pulled RST_N low before VDD reached 50 mV below the trip. The
+hysteresis spans 23.8 to 41.6 mV, narrowest at ff, 125 °C and widest at fs, 125 °C.
 
-The comparator's own assertion misses its 2 µs at fs and 125 °C: CMP falls 2.44 µs after VDD
-passes 50 mV below the trip from 1.71 V and 2.85 µs from 1.98 V. From 1.71 V the fall to 1.45 V is
-too shallow for the monitor's fast-fall path, so RST_N also falls 2.44 µs after that point. The
-locked corners do not reach this crossing (ff_hot gives 1.38 µs). It stands in `signoff/pending`
-as `shallow_crossings`.
+At fs and 125 °C the fall from 1.71 V to 60 mV below the trip takes RST_N low after 1.98 µs, and
+with the floor 51 mV below the trip after 2.15 µs; from 1.98 V CMP takes 2.31 and 2.49 µs, but
+that fall is deep enough for the fast-fall path, which takes RST_N low within 0.07 µs. There the
+LVT pair has the least headroom over the regular-VT mirror diodes, as in the failure notes'
+section "Comparator slow on a shallow fall at fs, 125 °C". It stands in `signoff/pending` as
+`near_trip_crossings`.
 
-The cause was read from the node voltages of the core at fs_hot_lo and at ss_cold_hi, from
-1.71 V to the 1.45 V floor. The decks of those two runs were copied, given a `wrdata` of the
-core's nodes, and run with ngspice's `ngbehavior=hsa` as signoff runs them; they printed the same
-2.44 and 1.04 µs. Without that setting the fs run printed 2.59 µs, so these slow crossings of A and
-B move by some 0.15 µs with the simulator's settings.
+### The comparator at a floor just below the trip
 
-| node at VDD 1.45 V, 0.5 µs after the floor | fs, 125 °C | ss, −40 °C |
-|---|---|---|
-| pair sources CS (V) | 0.577 | 1.013 |
-| NMOS mirror gates N11, N12 (V) | 0.543, 0.549 | 0.606, 0.634 |
-| source-drain voltage of the pair (mV) | 33, 28 | 407, 379 |
-| A and B cross, after the floor (µs) | 1.91 | 0.69 |
-| CMP at half of VDD, after the floor (µs) | 2.36 | 0.94 |
+The shallow fall of the row `assert_near_trip` was run at the crossings of tt, ss and ff devices
+with −40 and 125 °C, each with the typical poly resistance and capacitance, and at the three
+corners, with the floor 60 mV (the row's) and 51 mV below the deck's falling trip:
 
-At fs and 125 °C the LVT pair needs only about 0.2 V of source-gate voltage at its 0.37 to
-0.40 V inputs, while the regular-VT NMOS diodes under it stand at 0.55 V, so the pair works in
-triode with about 30 mV across it. Its drain currents then follow that small voltage as much as
-its gates, and the difference that reaches the mirrors is small (N11 and N12 6 mV apart, against
-28 mV at ss and −40 °C), so the load stage regenerates from a small imbalance: A and B cross
-1.91 µs after the floor instead of 0.69 µs. The widest static hysteresis, 43.5 mV at this
-crossing, is likely a sign of the same lost gain; that was not run apart. The cure is headroom under the pair at a hot fast NMOS and slow PMOS. Mirrors with a lower gate
-voltage, wider or LVT, were tried on the hysteresis at this crossing and cut the hysteresis at
-ff_hot to 12.8 to 18.6 mV (failure notes, section "Hysteresis over 50 mV at fs, 125 °C with the
-wide pair"). A pair of higher threshold at the same area, or a short cascode under the pair,
-would not load the folds; each changes the matching that the 300-sample run records, so it is
-left for the next change of the core with its own mismatch run.
+    signoff sim CROSS.toml drop --corner tt,ss_cold,ff_hot,tt_cold,tt_hot,ss_cold_n,ss_hot,ff_cold,ff_hot_n --samples 0 --at vdd=1.71,1.98 --at below_trip=0.06,0.051 -j 3
+
+where tt_cold, tt_hot, ss_cold_n, ss_hot, ff_cold and ff_hot_n are those devices at −40 and
+125 °C, 1.8 V (the deck sets its own supply). The deck holds the floor within 0.5 mV of its aim
+(its `floor_below_mv` printed 60.47 to 60.53 and 51.47 to 51.53 mV). Times in µs from VDD
+passing 50 mV below the trip, from 1.71 and 1.98 V:
+
+| devices, temperature | RST_N, 60 mV below | CMP, 60 mV below | RST_N, 51 mV below | CMP, 51 mV below |
+|---|---|---|---|---|
+| tt, 27 °C (tt corner) | 0.97, 0.18 | 0.96, 1.23 | 1.06, 0.22 | 1.06, 1.36 |
+| ss_cold | 1.02, 1.30 | 1.00, 1.29 | 1.12, 1.43 | 1.11, 1.43 |
+| ff_hot | 1.01, 0.02 | 1.01, 1.21 | 1.11, 0.02 | 1.11, 1.32 |
+| tt, −40 °C | 0.97, 1.22 | 0.97, 1.22 | 1.06, 1.35 | 1.07, 1.34 |
+| tt, 125 °C | 0.98, 0.03 | 0.97, 1.22 | 1.08, 0.04 | 1.07, 1.34 |
+| ss, −40 °C | 0.93, 1.18 | 0.92, 1.17 | 1.02, 1.30 | 1.01, 1.29 |
+| ss, 125 °C | 0.99, 0.06 | 0.99, 1.24 | 1.09, 0.07 | 1.09, 1.36 |
+| ff, −40 °C | 0.94, 1.18 | 0.93, 1.17 | 1.03, 1.30 | 1.03, 1.29 |
+| ff, 125 °C | 1.09, −0.01 | 1.09, 1.32 | 1.20, 0.01 | 1.19, 1.45 |
+
+RST_N falls within 1.43 µs in every run and CMP within 1.45 µs. From 1.98 V at −40 °C the fall
+is too shallow for the fast-fall path at every process, so RST_N waits for CMP. At 27 and 125 °C
+from 1.98 V the path fires first. The 9 mV between the two floors moves RST_N by
+0.09 to 0.13 µs where the comparator decides.
 
 ## Supply monitor
 
@@ -271,42 +277,38 @@ The core's own bench was checked the same way at 20 and 10 V/s on its input
 ## Mismatch runs
 
 `make mismatch` ran the trip bench over 300 fixed-seed samples at tt, with the bias, core, clamp
-and monitor extracted, in 50 minutes beside other runs (296 minutes of CPU). `scripts/mismatch.tcl`
+and monitor extracted, on 2026-12-27 in 48 minutes beside other runs. `scripts/mismatch.tcl`
 wrote the table below, and `scripts/mismatch_plot.py` drew `doc/mismatch.png`.
 
 | figure | samples | mean | σ | least | greatest | window | below | above |
 |---|---|---|---|---|---|---|---|---|
-| falling trip | 300 | 1.6008 V | 6.84 mV | 1.5834 V | 1.6204 V | 1.55 to 1.65 V | 0 | 0 |
-| rising trip | 300 | 1.6321 V | 6.88 mV | 1.6124 V | 1.6498 V | at most 1.70 V | 0 | 0 |
-| hysteresis | 300 | 31.28 mV | 1.91 mV | 26.38 mV | 38.09 mV | 20 to 50 mV | 0 | 0 |
+| falling trip | 300 | 1.5990 V | 8.44 mV | 1.5767 V | 1.6218 V | 1.55 to 1.65 V | 0 | 0 |
+| rising trip | 300 | 1.6342 V | 8.64 mV | 1.6118 V | 1.6578 V | at most 1.70 V | 0 | 0 |
+| hysteresis | 300 | 35.22 mV | 2.57 mV | 28.50 mV | 42.43 mV | 20 to 50 mV | 0 | 0 |
 
-The aims were σ of the falling trip at most 10 mV and σ of the hysteresis at most 3 mV with its
-centre at 31 to 33 mV, and all three are met. Before the resize the same run gave σ 18.0 mV on
-the trip, with 3 samples outside its window, and hysteresis from 5.3 to 51.7 mV with σ 9.2 mV.
+The aims were σ of the falling trip at most 10 mV and σ of the hysteresis at most 3 mV, and both
+are met. The hysteresis's centre lies at 35.2 mV, above the 31 to 33 mV aimed at (datasheet,
+section "Matching").
 
-Before the resize the static hysteresis was narrowest at ff, −40 °C, 1.71 V and widest at fs,
-125 °C, 1.71 V, and thirty fixed-seed samples were run at those two crossings from the project
-root with the extracted core (`signoff sim CROSS.toml trip --corner ff_cold_lo,fs_hot_lo
---samples 30 -j 3`, 32 minutes beside other runs). With the resized comparator the nominal
-crossing runs (section "The resized comparator at the crossings" above) put the narrowest
-hysteresis at ff, 125 °C, 1.98 V with high poly resistance and capacitance, so thirty samples
-were also run there (`signoff sim CROSS.toml trip --corner ff_hot_highrc --samples 30 -j 4`,
-8 minutes, summed up by `tclsh scripts/mismatch.tcl` on its run folder):
+Thirty fixed-seed samples were run at the crossings with the narrowest and the widest static
+hysteresis, ff, −40 °C, 1.71 V, fs, 125 °C, 1.71 V and ff, 125 °C, 1.98 V with high poly
+resistance and capacitance, from the project root with the extracted core:
+
+    signoff sim CROSS.toml trip --corner ff_cold_lo,fs_hot_lo,ff_hot_highrc --samples 30 -j 3
+
+(41 minutes beside other runs), each crossing's samples summed up by `tclsh scripts/mismatch.tcl`
+on a folder that holds them alone:
 
 | crossing | falling trip (V) | hysteresis (mV) |
 |---|---|---|
-| ff_cold_lo | 1.586 to 1.613, mean 1.602, σ 7.3 mV | 22.3 to 32.8, mean 27.0, σ 2.4 |
-| fs_hot_lo | 1.567 to 1.612, mean 1.594, σ 10.2 mV | 38.7 to 48.7, mean 43.6, σ 2.3 |
-| ff_hot_highrc | 1.5875 to 1.6166, mean 1.6044, σ 7.4 mV | 20.41 to 25.60, mean 22.81, σ 1.16 |
+| ff_cold_lo | 1.5874 to 1.6184, mean 1.6016, σ 8.0 mV | 23.28 to 34.91, mean 29.44, σ 2.65 |
+| fs_hot_lo | 1.5710 to 1.6240, mean 1.5973, σ 13.1 mV | 35.72 to 44.40, mean 41.21, σ 2.08 |
+| ff_hot_highrc | 1.5908 to 1.6218, mean 1.6051, σ 8.3 mV | 20.76 to 25.64, mean 23.69, σ 1.15 |
 
 Every sample stays inside 1.55 to 1.65 V and 20 to 50 mV. At ff_hot_highrc the least sample
-is 0.4 mV inside the window: its mean less three σ is 19.3 mV, so a longer run there would be
-expected to put a few samples in a thousand below 20 mV. That crossing lies outside the locked
-corners and no row judges samples there. Before the resize the same runs gave
-1.564 to 1.635 V and 8.5 to 40.3 mV at ff_cold_lo, and 1.554 to 1.627 V and 27.3 to 60.0 mV at
-fs_hot_lo, with σ near 17 mV on the trip and 8 mV on the hysteresis. The wider pair first tried
-in the resize gave 47.2 to 61.6 mV at fs_hot_lo (failure notes, section "Hysteresis over 50 mV at
-fs, 125 °C with the wide pair").
+is 0.76 mV inside the window, and the mean less three σ is 20.2 mV. That crossing lies outside
+the locked corners and no row judges samples there. At fs_hot_lo the falling trip spreads most,
+where the LVT pair has the least headroom over the mirror diodes.
 
 The OK margin was run the same way at tt (`signoff sim signoff/bor.toml lowrail --corner tt
 --samples 30`). In no sample did CMP read falsely high above 0.5 V on the way up, so the margin

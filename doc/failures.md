@@ -371,6 +371,47 @@ window's centre. Between the two values of α the hysteresis moves by about 3.4 
 near 42 mV, an estimate from these two runs and not a run. That leaves little room for the
 300-sample spread at either end. Left.
 
+## Late assertion on a shallow fall from 1.98 V at −40 °C
+
+The own row `assert_near_trip` holds VDD, after a 1 V/µs fall, 60 mV below the falling trip that
+the drop deck finds for itself, just past the point from which reset has 2 µs to fall. On the
+comparator with the pair at 34/2.94, mirrors at 7.2/6 and 14.4/6 and loads at 2.5/15 and 2.8/15
+(`signoff sim signoff/bor.toml drop --corner tt,ss_cold,ff_hot --at vdd=1.71,1.98 --at
+below_trip=0.06`, bias, core, clamp and monitor extracted) RST_N fell 1.68 and 0.18 µs (tt),
+1.81 and 2.17 µs (ss_cold) and 1.78 and 0.02 µs (ff_hot) after VDD passed 50 mV below the trip,
+from 1.71 and 1.98 V. CMP alone took up to 2.15 µs. The same deck at tt and at ff, −40 °C, from
+1.98 V (a scratch configuration with those corners) gave 2.02 and 2.04 µs. At 27 and 125 °C a
+fall of 0.4 V from 1.98 V is deep enough for the monitor's fast-fall path, at −40 °C it is not,
+so there RST_N waits for CMP.
+
+Cause: two delays add. The divider's resistance against the pair's gate capacitance lets the tap
+lag VDD by about 0.3 µs at ss, −40 °C. Then the load stage decides from a few mV of overdrive.
+With the tail steered, B sits at C and must fall by about an LVT threshold, through the gate
+capacitance of the four loads, driven only by the difference between the mirrored pair current
+and α times the other; at 125 °C the regeneration is further limited by (α − 1)·gm of the loads.
+
+The attempts were run on a scratch netlist of the core with its sizes as parameters and estimated
+wiring, the other cells extracted, with the floor 52 mV below the static trip at ss, −40 °C, from
+1.98 V, where the old core took 2.33 µs (2.51 µs extracted):
+
+| attempt | change from the old core | RST_N fall | why it was left or kept |
+|---|---|---|---|
+| 1 | 0.1 pF MIM from VDD to the tap | 2.09 µs | too little alone; 0.15 pF and more move the tap by more than k times a fast VDD step |
+| 2 | load-stage tail at an eighth | faster | hysteresis at ff_hot 5.8 mV |
+| 3 | loads at half the area, mirror ratio 3, with 1 | 1.52 µs | 0.77 µA more at tt, hysteresis 20.0 mV at ff_hot |
+| 4 | loads at half the area, mirrors L = 4 at W/L 1.2, α 1.13, with 1 | 1.35 µs | hysteresis at fs, 125 °C 46.4 mV on the scratch netlist, about 50 mV drawn |
+| 5 | 4 with mirrors at W/L 1.8 | — | fs, 125 °C back in the window, but 20.5 mV at ff_hot |
+| 6 | loads at three quarters of the area, mirrors L = 3, pair 28/3.57 | — | ff, 125 °C from 1.98 V took 1.71 µs |
+| 7 | the kept sizes with L = 4 mirrors in 2.4 µm units | — | falling trip σ 10.1 mV over 30 samples drawn and extracted |
+| kept | pair 28/3.57, mirrors 6/5 and 12/5 in 3 µm units, loads 1.77/10.6 and 2.0/10.6 (α 1.13), with 1 | 1.43 µs drawn and extracted (floor 51 mV below), 1.30 µs at 60 mV | every row but `droop_hold` holds at the three corners, as before |
+
+The narrower pair lifts CS, which keeps the fs, 125 °C hysteresis in the window that attempt 4
+left, and the L = 5 mirrors in 3 µm units keep the matching that attempt 7 lost. With the kept
+core, `assert_near_trip` gives RST_N 0.97 and 0.18 µs (tt), 1.02 and 1.30 µs (ss_cold) and 1.01
+and 0.02 µs (ff_hot), and at the crossings of tt, ss and ff with −40 and 125 °C RST_N falls within
+1.22 µs, and within 1.43 µs with the floor 51 mV below the trip (`doc/crossings.md`, section "The
+comparator at a floor just below the trip").
+
 ## Reset released on the return from a supply collapse
 
 Before the supply monitor, the collapse and power-up benches were run at tt on the macro as it
@@ -501,6 +542,15 @@ PG whatever the fault did (`signoff sim signoff/bor.toml collapse --corner tt,ss
 --at floor_v=0,0.9 --at rest=1u,20u` on a patched copy). The fault now also moves M_XCLR's drain
 to VSS, which cuts every path from LOWB to the flops' clear. RST_N's own gate keeps LOWB. On a
 patched copy `collapse_hold` then read 1.01 of VDD at tt (floor 0 V, rest 1 µs).
+
+The faster comparator of the section "Late assertion on a shallow fall from 1.98 V at −40 °C"
+hid the fault again: on a 1 V/µs collapse CMP now falls early enough to clear the flops through
+PG, and the patched copy held `collapse_hold` at 7.4e-5 at worst over its twelve runs
+(`signoff sim signoff/bor.toml collapse --corner tt,ss_cold,ff_hot` on a patched copy). A
+collapse with 0.3 µs edges outruns the comparator, so there only the monitor can clear the flops.
+The own row `collapse_fast_hold` judges that case: the patched copy read 1.010, 1.004 and 2.3e-4
+of VDD at tt, ss_cold and ff_hot, and the design 5.5e-4, 0.036 and 2.6e-4 (`--at floor_v=0 --at
+rest=1u --at fall=300n`). The fault now names that row.
 
 ## Bench faults
 
