@@ -11,10 +11,10 @@ module bor(VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG, POR_N);
     parameter real k = 0.2475 from (0:1);
     parameter real kstep = 0.0023 from [0:1);
 
-    // comparator, referred to its input
+    // comparator, referred to its input; vhyst and tau default to the model bench's fit at tt
     parameter real vos = 0;
-    parameter real vhyst = 7.5e-3 from [0:inf);
-    parameter real tau = 0.7e-6 from (0:inf);
+    parameter real vhyst = 9.05e-3 from [0:inf);
+    parameter real tau = 1.65e-6 from (0:inf);
     parameter real vsharp = 20e-6 from (0:inf);
 
     // starvation detector and release filter
@@ -30,8 +30,8 @@ module bor(VDD, VSS, EN, TRIM2, TRIM1, TRIM0, VREF, CMP, OK, PG, POR_N);
     parameter real taupor = 50e-9 from (0:inf);
     parameter real iqpor = 50e-9 from [0:inf);
 
-    // pins
-    parameter real iq = 1.8e-6 from [0:inf);
+    // pins; iq defaults to the enabled supply current at tt, 1.8 V
+    parameter real iq = 4.45e-6 from [0:inf);
     parameter real vlogic = 20e-3 from (0:inf);
     parameter real rout = 1e3 from (0:inf);
 
