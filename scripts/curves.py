@@ -119,9 +119,11 @@ def brownout_curve(source, out):
 
 def collapse_curve(source, out):
     folder = source / "collapse" / "spec" / "collapse"
-    found = sorted(run for run in folder.iterdir() if run.name.startswith("tt")) if folder.is_dir() else []
-    if not found:
-        raise SystemExit(f"curves: no tt run of collapse in {folder}")
+    # The run with 1 V/us edges is the one whose folder names no edge time.
+    found = sorted(run for run in folder.iterdir()
+                   if run.name.startswith("tt") and "_fall_" not in run.name) if folder.is_dir() else []
+    if len(found) != 1:
+        raise SystemExit(f"curves: {len(found)} tt runs of collapse with 1 V/us edges in {folder}, not one")
     time, (vdd, cmp, por_n, rst_n) = waveform(found[0] / "collapse_wave.txt", 4)
     start = next(index for index, value in enumerate(time) if value >= 175)
     stop = next((index for index, value in enumerate(time) if value >= 200), len(time))
