@@ -8,7 +8,8 @@ are findings on the plan, 13 comes from a second review of the plan, 14 to 16 ar
 design work made to it, 17 to 27 are findings on the first circuit, 28 to 32 are findings on the
 drawn macro, 33 to 36 are findings on the macro with its supply monitor, 37 to 41 are findings on
 the plan of the next steps, D1 to D4 are changes made while the findings on the first circuit
-were closed, and D5 comes from the crossing runs of the comparator resized for matching.
+were closed, D5 comes from the crossing runs of the comparator resized for matching, and D6 from
+a fall held just below the assertion point.
 Figures come from the full run ``signoff run signoff/bor.toml`` of 2026-12-25, with the comparator
 core extracted from its layout, unless a row names another run.
 Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
@@ -28,11 +29,11 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        about 25 mV of trip σ at VDD, so one of 30 samples fails the ±50 mV window with 32 to
        74 % odds.
      - serious
-     - Pair 34/2.94 (100 µm²) a device, nfet_01v8 mirrors 7.2/6 and 14.4/6, and
-       pfet_01v8_lvt loads 2.5/15 and 2.80/15 in strong inversion (rows 30, 32 and 39). The
-       earlier sizes are in rows 24 and D1.
+     - Pair 28/3.57 (100 µm²) a device, nfet_01v8 mirrors 6/5 and 12/5, and pfet_01v8_lvt
+       loads 1.77/10.6 and 2.0/10.6 in strong inversion (rows 30, 32, 39 and D6). The earlier
+       sizes are in rows 24 and D1.
      - ``trip_fall_mismatch``
-     - Met at tt: 30 samples from 1.584 to 1.611 V, σ 7.2 mV at VDD (run of 2026-12-26).
+     - Met at tt: 30 samples from 1.585 to 1.615 V, σ 7.9 mV at VDD (run of 2026-12-27).
    * - 2
      - 50 µm² divider units give 2.4 to 2.9 pF of string, 0.8 to 1.5 µs of tap lag at
        1 V/µs, and the drop misses 2 µs at ss_cold.
@@ -49,8 +50,7 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - The drop bench prints when CMP and when OK fell. VBP and VBN were decoupled to their
        rails so the bias holds through the drop (see the last rows).
      - ``assert_delay`` at ss_cold
-     - Met, carried by the comparator: 1.42 µs at ss_cold from 1.98 V, 1.20 µs at tt and
-       1.00 µs at ff_hot. OK's thresholds were first quoted from a start-up pulse (about 1.02 V
+     - Met: 0.53 µs at worst, at ss_cold from 1.71 V (run of 2026-12-27). OK's thresholds were first quoted from a start-up pulse (about 1.02 V
        at tt). The lowrail bench now gives OK rising for good at 1.316, 1.396 and 1.258 V and
        falling at 1.277, 1.365 and 1.209 V (tt, ss_cold, ff_hot), so VDD resting at 1.2 V lies
        below OK's falling threshold. OK then fell 5.9 µs (tt) and 6.1 µs (ss_cold) after
@@ -73,8 +73,8 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        not hold statically in weak inversion (row 24). The loads are now LVT at W/L 1/6 in strong
        inversion, where the off side is off at every corner.
      - ``hysteresis`` at ff_hot
-     - Met: static hysteresis 24.0 mV at ff_hot and 43.5 mV at fs, 125 °C (run of
-       2026-12-26).
+     - Met: static hysteresis 25.3 mV at ff_hot and 41.6 mV at fs, 125 °C (runs of
+       2026-12-27).
    * - 6
      - low_rail reads about 1.0 whatever the design, because RST_N falls after CMP inside a
        window that ends at the trip.
@@ -93,11 +93,11 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - At ss_cold the VDS differences between T5 and T6 and across the load pairs pull both
        trips in by up to 17 %.
      - serious
-     - T5, T6 L = 5 µm, loads L = 14 µm, α from the corner runs. The mirrors are now L = 6 µm
-       and the loads L = 15 µm (row 39). Shorter mirrors pulled the folds in again (the failure
-       notes give 12.8 mV at ff_hot with L = 3 µm).
+     - T5, T6 L = 5 µm, loads L = 14 µm, α from the corner runs. The mirrors are now L = 5 µm
+       and the loads L = 10.6 µm (row D6). Shorter mirrors pulled the folds in again (the
+       failure notes give 12.8 mV at ff_hot with L = 3 µm).
      - ``hysteresis`` at ss_cold
-     - Met: static hysteresis 29.9 mV at ss_cold (run of 2026-12-26).
+     - Met: static hysteresis 32.7 mV at ss_cold (run of 2026-12-27).
    * - 9
      - At ss_cold OK could rise at 1.25 V with CMP wrongly high up to 1.33 V, a release too
        short for low_rail to see.
@@ -281,13 +281,13 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Hysteresis spread under mismatch set by the load area: 16.2 to 47.3 mV over 30 samples
        at tt.
      - serious for a product
-     - The divider ratio was dropped (row 38). The loads are now pfet_01v8_lvt 2.5/15 and
-       2.80/15 in strong inversion, whose low gm/Id cuts the referred mismatch by more than
-       their area would (1.7 times the old area, not four times: regular-VT loads at four times
-       the area ran out of headroom at ss_cold). Row 39 gives the rest of the resize.
+     - The divider ratio was dropped (row 38). The loads are now pfet_01v8_lvt 1.77/10.6 and
+       2.0/10.6 in strong inversion, whose low gm/Id cuts the referred mismatch by more than
+       their area would (regular-VT loads at four times the area ran out of headroom at
+       ss_cold). Rows 39 and D6 give the rest of the resize.
      - own row ``hysteresis_mismatch``, ``make mismatch``
-     - Closed: 30 samples span 27.2 to 36.6 mV, and 300 samples have a mean of 31.28 mV and a σ of 1.91 mV, from 26.38 to 38.09 mV (``make
-       mismatch`` of 2026-12-26).
+     - Closed: 30 samples span 29.8 to 40.2 mV, and 300 samples have a mean of 35.22 mV and a σ of
+       2.57 mV, from 28.50 to 42.43 mV (``make mismatch`` of 2026-12-27).
    * - 31
      - The dips that the macro ignores were not stated.
      - moderate
@@ -302,8 +302,8 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Regular-VT mirrors at three times their area, the pair at 100 µm² a device, and twelve
        tail units to buy back the speed (row 39).
      - ``make mismatch``, ``trip_fall_mismatch``
-     - Closed: 300 samples give σ 6.84 mV at VDD (1.7 mV at the input), from 1.5834 to
-       1.6204 V, none outside 1.55 to 1.65 V (``make mismatch`` of 2026-12-26).
+     - Closed: 300 samples give σ 8.44 mV at VDD (2.1 mV at the input), from 1.5767 to
+       1.6218 V, none outside 1.55 to 1.65 V (``make mismatch`` of 2026-12-27).
    * - 33
      - A fast droop that ends above the window resets the macro: from 1.98 V at ff_hot, VDD
        falling at 10 V/µs or in 10 ns to 1.66 V and resting 2 µs pulls RST_N and POR_N to 0.
@@ -338,7 +338,8 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        the same design, and no figure moved by more than its resolution. The resized comparator
        took a later run to 31 min 42 s, and the drop, collapse and droop decks now hold 40 ns
        steps only on their fast edges: 22 min 55 s and 27 min 25 s on two clean runs with the
-       droop bench added, the faults' phase from 753 to 292 and 402 s.
+       droop bench added, the faults' phase from 753 to 292 and 402 s. The clean run of
+       2026-12-27 took 17 min 35 s.
    * - 36
      - No row timed the comparator once the monitor's fast path asserted the drop bench's fall,
        and CMP took 2.07 µs at ss_cold from 1.98 V to a 1.45 V floor.
@@ -346,10 +347,9 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Own row on CMP's own fall from 1.71 and 1.98 V to 1.45 V, held. The comparator's speed
        came back with current while its devices grew (row 39).
      - own row ``assert_shallow``
-     - Met at the three corners: CMP falls 1.11 to 1.29 µs at tt, 1.18 to 1.40 µs at ss_cold and
-       1.19 to 1.38 µs at ff_hot after VDD passes 50 mV below the trip (the old comparator took
-       2.06 µs at ss_cold from 1.98 V on the same bench). At fs, 125 °C, a crossing, it misses
-       with 2.44 and 2.85 µs (row D5).
+     - Met at the three corners: CMP falls 0.59 to 0.74 µs at tt, 0.62 to 0.78 µs at ss_cold and
+       0.64 to 0.76 µs at ff_hot after VDD passes 50 mV below the trip (run of 2026-12-27), and
+       1.31 and 1.55 µs at fs, 125 °C (row D5).
    * - 37
      - A level-only rule for fast edges would lose ``collapse_assert`` and ``ok_fall``, which
        rest on the monitor's depth path today.
@@ -365,18 +365,22 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
      - Centre at 31 to 33 mV at tt and σ of the hysteresis at most 3 mV. The long LVT loads in
        strong inversion make the fold nearly flat in temperature, so ff_hot now sits below tt.
      - ``core_hysteresis``, own row ``hysteresis_mismatch``
-     - Met: 31.4 mV at tt, 29.9 mV at ss_cold and 24.0 mV at ff_hot; ``core_hysteresis`` 8.30, 7.88 and 6.57 mV.
+     - Met for the spread, σ 2.57 mV over 300 samples. The centre now lies at 35.3 mV at tt,
+       above 31 to 33 mV: the lighter loads of row D6 put ff_hot at 0.72 times tt, so the
+       core's row no longer caps it (32.7 mV at ss_cold, 25.3 mV at ff_hot; ``core_hysteresis``
+       9.19, 8.49 and 6.81 mV).
    * - 39
      - The named changes did not close the matching aims: the LVT pair alone gave 2.18 mV of
        trip σ at the input.
      - serious for the matching step
-     - Pair 34/2.94 (100 µm²), nfet_01v8 mirrors 7.2/6 and 14.4/6 (three times their area),
-       pfet_01v8_lvt loads 2.5/15 and 2.80/15 in strong inversion, second stage 0.5/15, and
-       twelve tail units to buy back the speed. The stretch row prints unmet.
+     - Pair 28/3.57 (100 µm²), nfet_01v8 mirrors 6/5 and 12/5 (about twice their area before the resize),
+       pfet_01v8_lvt loads 1.77/10.6 and 2.0/10.6 in strong inversion, second stage 0.5/15,
+       and twelve tail units to buy back the speed. The stretch row prints unmet.
      - ``make mismatch`` (300 samples at tt), ``trip_fall_mismatch``, own row
        ``hysteresis_mismatch``, key-less item ``stretch_current``
-     - Met: over 300 samples σ 6.84 mV on the falling trip and 1.91 mV on the hysteresis, centred
-       at 31.28 mV. ``idd_active_worst`` prints 6.73 µA at ff_hot (4.44 µA at tt against the locked 6 µA).
+     - Met: over 300 samples σ 8.44 mV on the falling trip and 2.57 mV on the hysteresis, centred
+       at 35.22 mV, with the sizes of row D6. ``idd_active_worst`` prints 6.72 µA at ff_hot
+       (4.45 µA at tt against the locked 6 µA).
    * - 40
      - The comparator's own assertion row judged on RST_N would time the fast path, which
        fires after 0.3 V at ff_hot.
@@ -435,12 +439,18 @@ Runs at the crossings of the specification's ranges are in ``doc/crossings.md``.
        monitor's fast-fall path does not fire, so RST_N took 2.44 µs too. The LVT pair works in
        triode there, about 30 mV under its sources, over regular-VT NMOS diodes at 0.55 V.
      - serious
-     - Not made yet: headroom under the pair, weighed against the matching of rows 30 and 32.
-       Three attempts on the schematic (a regular-VT pair, the pair's well on VDD, and that well
-       with a stronger fold) made the fall fast but showed that the present hysteresis at
-       125 °C rests on the triode pair; a saturated pair needs a fold that holds at 125 °C
-       without widening at tt.
-     - crossing runs of the drop bench with a 1.45 V floor, ``doc/crossings.md``, section "The
-       resized comparator at the crossings"
-     - Open, listed as ``shallow_crossings`` in ``signoff/pending``. The three corners hold
-       ``assert_shallow`` (1.40 µs at worst) and the other crossings at most 1.69 µs.
+     - The sizes of row D6: the narrower pair 28/3.57 lifts CS, and the lighter loads and
+       mirrors let the load stage decide sooner. Three earlier attempts on the schematic (a
+       regular-VT pair, the pair's well on VDD, and that well with a stronger fold) made the
+       fall fast but cut the hysteresis at 125 °C.
+     - crossing runs of the drop bench, ``doc/crossings.md``, section "The comparator at the
+       crossings"
+     - Met: CMP falls 1.31 and 1.55 µs after VDD passes 50 mV below the trip at fs, 125 °C, and
+       within 0.86 µs at the other crossings. The same crossing misses on a floor just below the
+       trip (``near_trip_crossings`` in ``signoff/pending``).
+   * - D6
+     - A 1 V/µs fall from 1.98 V held 60 mV below the trip, at −40 °C: RST_N 2.17 µs (ss_cold).
+     - serious
+     - Lighter loads and mirrors, pair 28/3.57, 0.1 pF tap speed-up.
+     - own row ``assert_near_trip``
+     - Met: 1.30 µs at worst.

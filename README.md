@@ -6,7 +6,7 @@ falls through 1.60 V and releases it four 32 kHz clock cycles after VDD has rise
 rising trip, 20 to 50 mV higher. A supply monitor that needs no bias holds reset through a
 collapse of the rail and drives a power-on reset output POR_N, also with EN low. The macro draws
 about 4.4 µA while it watches and about 35 nA in power-down, most of it the monitor's. Over 300
-mismatch samples the falling trip has a σ of 7 mV and the hysteresis a σ of 2 mV. The
+mismatch samples the falling trip has a σ of 8.4 mV and the hysteresis a σ of 2.6 mV. The
 comparator uses a self-biased load-stage tail, whose PMOS tail takes its gate from the
 comparator's own node B instead of a second bias. The comparator core, the bias, the clamp and the
 monitor are drawn in Magic, and every trip and response figure is taken with their extracted
@@ -37,8 +37,7 @@ netlists.
 ## Results
 
 Every figure below comes from `signoff run signoff/bor.toml` through `.ci/run` on a clean clone,
-run on 2026-12-26 (22 min 55 s of wall time on 8 cores, and 27 min 25 s with the same figures on a
-later clean run of the same benches; `signoff/bor_cmp.toml` SIGNOFF PASS, and
+run on 2026-12-27 (17 min 35 s of wall time on 8 cores; `signoff/bor_cmp.toml` SIGNOFF PASS, and
 `signoff/bor.toml` SIGNOFF OPEN with `droop_hold` its one open row), with
 bor_bias, bor_cmp, bor_clamp and bor_por extracted from their layouts
 (wiring capacitance) and the divider and sequencer simulated from their schematics with the kit's
@@ -50,71 +49,79 @@ the worst.
 
 | row | what | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.601 V | 1.602 V | 1.605 V | extracted |
-| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.584 to 1.611 V | – | – | extracted |
-| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.632 V | 1.631 V | 1.629 V | extracted |
-| `hysteresis` | static rising less falling trip | 20 to 50 mV | 31.4 mV | 29.9 mV | 24.0 mV | extracted |
-| `hysteresis_mismatch` (own) | the same, 30 fixed-seed mismatch samples | 20 to 50 mV | 27.2 to 36.6 mV | – | – | extracted |
+| `trip_fall` | static falling trip, code 4 | 1.55 to 1.65 V | 1.599 V | 1.600 V | 1.604 V | extracted |
+| `trip_fall_mismatch` | the same, 30 fixed-seed mismatch samples | 1.55 to 1.65 V | 1.585 to 1.615 V | – | – | extracted |
+| `trip_rise` | static rising trip, code 4 | at most 1.70 V | 1.634 V | 1.633 V | 1.629 V | extracted |
+| `hysteresis` | static rising less falling trip | 20 to 50 mV | 35.3 mV | 32.7 mV | 25.3 mV | extracted |
+| `hysteresis_mismatch` (own) | the same, 30 fixed-seed mismatch samples | 20 to 50 mV | 29.8 to 40.2 mV | – | – | extracted |
 | `no_chatter` | CMP edges over both trip windows | 2 | 2 | 2 | 2 | extracted |
-| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs, from 1.71 and 1.98 V | at most 2 µs | 0.35 µs | 0.54 µs | 0.27 µs | extracted |
-| `assert_shallow` (own) | trip − 50 mV to CMP low at 1 V/µs to a 1.45 V floor, from 1.71 and 1.98 V | at most 2 µs | 1.29 µs | 1.40 µs | 1.38 µs | extracted |
-| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 9.2e-4 | 6.7e-4 | 4.9e-5 | extracted |
-| `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 2.71 µs | 1.36 µs | 3.66 µs | extracted |
-| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 4.1e-5 | 1.3e-4 | 6.0e-5 | extracted |
-| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 7.17 µs | 8.33 µs | 5.84 µs | extracted |
-| `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9993 | 0.9977 | 0.9998 | extracted |
-| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 4.44 µA | – | – | extracted |
-| `idd_pd` | VDD current, EN low | at most 100 nA | 35.9 nA | – | – | extracted |
+| `assert_delay` | trip − 50 mV to RST_N low at 1 V/µs to a 1.2 V floor, from 1.71 and 1.98 V | at most 2 µs | 0.35 µs | 0.53 µs | 0.27 µs | extracted |
+| `assert_near_trip` (own) | trip − 50 mV to RST_N low at 1 V/µs, VDD held 60 mV below the trip, from 1.71 and 1.98 V | at most 2 µs | 0.97 µs | 1.30 µs | 1.01 µs | extracted |
+| `assert_shallow` (own) | trip − 50 mV to CMP low at 1 V/µs to a 1.45 V floor, from 1.71 and 1.98 V | at most 2 µs | 0.74 µs | 0.78 µs | 0.76 µs | extracted |
+| `low_rail` | highest RST_N/VDD from 1.2 V to the trip | at most 0.1 | 1.0e-3 | 6.6e-4 | 4.7e-5 | extracted |
+| `wake_valid` | EN rising to CMP valid and still high | at most 20 µs | 0.99 µs | 1.27 µs | 3.39 µs | extracted |
+| `wake_reset` | highest RST_N/VDD while waking | at most 0.1 | 9.6e-6 | 2.2e-5 | 5.0e-5 | extracted |
+| `bias_start` | EN rising to bias current within 10 % | at most 20 µs | 7.18 µs | 8.33 µs | 5.84 µs | extracted |
+| `tail_start` | load-stage tail, least over most settled current, 64 starting states, corner supply and 1.2 V | at least 0.9 | 0.9993 | 0.9976 | 0.9998 | extracted |
+| `idd_active` | VDD current, enabled, 1.8 V | at most 6 µA | 4.45 µA | – | – | extracted |
+| `idd_pd` | VDD current, EN low | at most 100 nA | 35.7 nA | – | – | extracted |
 | `function_tt` | CLK rising edges from release to RST_N rising | 4 | 4 | – | – | extracted |
 | `function` | the same at every corner | 4 | 4 | 4 | 4 | extracted |
-| `idd_active_worst` | VDD current, enabled (stretch, unmet) | at most 3 µA | 4.69 µA | 3.12 µA | 6.73 µA | extracted |
+| `idd_active_worst` | VDD current, enabled (stretch, unmet) | at most 3 µA | 4.68 µA | 3.12 µA | 6.72 µA | extracted |
 | `ripple` | CMP toggles under 50 mV, 10 MHz ripple (stretch) | 0 | 0 | 0 | 0 | extracted |
 | `low_hold` (own) | highest RST_N/VDD, VDD held at 1.2 to 1.5 V | at most 0.1 | 3.6e-5 | 2.3e-5 | 1.8e-5 | extracted |
 | `low_rail_pg` (own) | highest PG/VDD from 1.2 V to the trip | at most 0.1 | 1.2e-3 | 1.5e-3 | 1.2e-3 | extracted |
 | `wake_low_pg` (own) | highest PG/VDD after EN rising with VDD at 1.2 and 1.5 V | at most 0.1 | 8.6e-4 | 8.7e-4 | 6.4e-4 | extracted |
 | `enable_release` (own) | CLK rising edges from EN rising to RST_N rising | 4 | 4 | 4 | 4 | extracted |
-| `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.33 V | 1.41 V | 1.26 V | extracted |
-| `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low, from 1.71 and 1.98 V | at most 1.5 µs | 0.09 µs | 0.27 µs | −0.06 µs | extracted |
+| `ok_margin` (own) | OK's rise for good less the highest VDD with CMP falsely high, 1 V/ms ramp up | at least 50 mV | 1.33 V | 0.23 V | 1.26 V | extracted |
+| `ok_fall` (own) | VDD passing OK's threshold at 1 V/µs to OK low, from 1.71 and 1.98 V | at most 1.5 µs | 0.09 µs | 0.27 µs | −0.07 µs | extracted |
 | `collapse_assert` (own) | VDD at which RST_N falls below 10 % of VDD on a 1 V/µs fall to 0 V | at least 1.0 V | 1.29 V | 1.11 V | 1.53 V | extracted |
-| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests of 1 and 20 µs | at most 0.1 | 6.7e-5 | 3.8e-4 | 7.1e-5 | extracted |
+| `collapse_hold` (own) | highest RST_N/VDD from 0.8 V on the return, floors 0 and 0.9 V, rests of 1 and 20 µs | at most 0.1 | 6.3e-5 | 3.9e-4 | 7.1e-5 | extracted |
+| `collapse_fast_hold` (own) | the same on a collapse to 0 V with 0.3 µs edges, rest 1 µs | at most 0.1 | 5.5e-4 | 0.036 | 2.6e-4 | extracted |
 | `collapse_release` (own) | CLK rising edges from the release after each of those returns to RST_N rising | 4 | 4 | 4 | 4 | extracted |
 | `droop_hold` (own) | lowest RST_N/VDD and POR_N/VDD on a droop to 1.66 V from the corner supply and from 1.98 V, 10 V/µs and 10 ns edges, rests of 0.3 and 20 µs | at least 0.9 | 0.996 | 0.995 | −0.011 (unmet) | extracted |
-| `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs from 0 V | at most 0.1 | 6.1e-5 | 0.055 | 6.5e-5 | extracted |
+| `powerup_hold` (own) | highest RST_N/VDD from 0.8 V to the trip, power-up at 1 V/ms and 1 V/µs from 0 V | at most 0.1 | 6.4e-5 | 0.055 | 7.0e-5 | extracted |
 | `powerup_release` (own) | CLK rising edges from the release on both power-ups to RST_N rising | 4 | 4 | 4 | 4 | extracted |
-| `por_low` (own) | highest POR_N/VDD from 0.8 V to 20 mV below the monitor's threshold, both power-ups, EN high and low | at most 0.1 | 7.2e-5 | 0.055 | 6.0e-5 | extracted |
+| `por_low` (own) | highest POR_N/VDD from 0.8 V to 20 mV below the monitor's threshold, both power-ups, EN high and low | at most 0.1 | 7.3e-5 | 0.055 | 6.0e-5 | extracted |
 | `por_rise` (own) | monitor's rising threshold, 1 V/ms | 1.10 to 1.50 V | 1.329 V | 1.402 V | 1.189 V | extracted |
 | `por_rise_mismatch` (own) | the same, 30 fixed-seed mismatch samples | 1.10 to 1.50 V | 1.271 to 1.359 V | – | – | extracted |
 | `por_fall` (own) | monitor's falling threshold, 1 V/ms | at least 1.05 V | 1.257 V | 1.332 V | 1.133 V | extracted |
 | `por_hysteresis` (own) | monitor's rising less falling threshold | at least 20 mV | 71.7 mV | 70.3 mV | 56.1 mV | extracted |
 | `por_idd` (own) | monitor's own current at the corner supply | at most 200 nA | 28.5 nA | 24.7 nA | 55.1 nA | extracted |
-| `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 8.3 mV | 7.9 mV | 6.6 mV | extracted |
+| `core_hysteresis` | core alone, static hysteresis at the input (`signoff/bor_cmp.toml`) | 5.0 to 12.5 mV | 9.2 mV | 8.5 mV | 6.8 mV | extracted |
 | `trim_monotonic` (own) | falling trip rises with every trim code | 1 | 1 | 1 | 1 | extracted |
-| `trim_step_min`, `trim_step_max` (own) | trip steps between neighbouring codes | 10 to 20 mV | 14.08 to 15.76 mV | 14.10 to 15.79 mV | 14.08 to 15.76 mV | extracted |
-| `model_trip` | model's falling trip less the transistors' | ±10 mV | −0.73 mV | −0.67 mV | −0.78 mV | model and extracted |
+| `trim_step_min`, `trim_step_max` (own) | trip steps between neighbouring codes | 10 to 20 mV | 14.05 to 15.73 mV | 14.07 to 15.76 mV | 14.07 to 15.74 mV | extracted |
+| `model_trip` | model's falling trip less the transistors' | ±10 mV | −0.46 mV | −0.44 mV | −0.46 mV | model and extracted |
 | `seq_bench`, `seq_reset` | sequencer's Icarus bench and reset test | 0 | 0, 0 | – | – | RTL |
 | `seq_route`, `seq_setup`, `seq_hold` | sequencer's stock flow, slow and fast corners, 5 % derate | 0 violations, slack ≥ 0 | 0, 8.82 ns, 0.50 ns | – | – | routed |
 
-CMP never read falsely high above 0.5 V on the lowrail ramp at these corners, so `ok_margin` is
-OK's own rising threshold there. The 30 mismatch samples at tt have a standard deviation of
-7.2 mV on the falling trip and 2.1 mV on the hysteresis. The longer `make mismatch` run below
-gives the spread that a product sees. The stretch row `idd_active_worst` is unmet, because the
-comparator buys back with current the speed that its matching areas cost (see `signoff/pending`).
+At ss_cold CMP reads falsely high on the lowrail ramp up to 1.18 V, while OK is still low,
+so `ok_margin` there is 0.23 V; at tt and ff_hot it never did above 0.5 V, and the margin is
+OK's own rising threshold. The 30 mismatch samples at tt have a standard deviation of 7.9 mV on
+the falling trip and 2.4 mV on the hysteresis. The longer `make mismatch` run below gives the
+spread that a product sees. The stretch row `idd_active_worst` is unmet, because the comparator
+buys back with current the speed that its matching areas cost (see `signoff/pending`).
 
 | 300 samples at tt (`make mismatch`) | mean | σ | least | greatest | outside the window |
 |---|---|---|---|---|---|
-| falling trip, 1.55 to 1.65 V | 1.6008 V | 6.84 mV | 1.5834 V | 1.6204 V | 0 |
-| rising trip, at most 1.70 V | 1.6321 V | 6.88 mV | 1.6124 V | 1.6498 V | 0 |
-| hysteresis, 20 to 50 mV | 31.28 mV | 1.91 mV | 26.38 mV | 38.09 mV | 0 |
+| falling trip, 1.55 to 1.65 V | 1.5990 V | 8.44 mV | 1.5767 V | 1.6218 V | 0 |
+| rising trip, at most 1.70 V | 1.6342 V | 8.64 mV | 1.6118 V | 1.6578 V | 0 |
+| hysteresis, 20 to 50 mV | 35.22 mV | 2.57 mV | 28.50 mV | 42.43 mV | 0 |
 
 ![Distributions over 300 mismatch samples](doc/mismatch.png)
 
 The monitor shortened two figures that the comparator and the detector used to carry alone. On
-the drop bench's 1 V/µs fall to 1.2 V the monitor's fast-fall path asserts reset within 0.54 µs,
-ahead of the comparator. The comparator's own speed is therefore held by `assert_shallow`, the
-same bench with a 1.45 V floor, judged on CMP so that no fast path downstream of it can time
-itself. CMP falls 1.11 to 1.40 µs after VDD passes 50 mV below the trip. At fs and 125 °C,
-a crossing outside the three corners, it takes 2.44 and 2.85 µs, which stands open in
-`signoff/pending` (`doc/crossings.md`). On the okfall bench LOW empties the detector's node X,
+the drop bench's 1 V/µs fall to 1.2 V reset falls within 0.53 µs, and in every run but ss_cold
+from 1.71 V the monitor's fast-fall path takes it low ahead of the comparator. The comparator's
+own speed is held by two more rows of the same bench. `assert_shallow` stops the fall at 1.45 V and is judged on CMP, so that no
+fast path downstream of it can time itself. `assert_near_trip` holds VDD 60 mV below the trip
+that the deck finds, just past the point from which the 2 µs are counted, where the comparator
+decides at its smallest overdrive; from 1.98 V at −40 °C that fall is too shallow for the
+fast-fall path, so RST_N waits for CMP. It falls within 1.30 µs at the three corners, within
+1.22 µs at the crossings of tt, ss and ff devices with −40 and 125 °C, and within 1.43 µs with
+the floor 51 mV below the trip (`doc/crossings.md`). At fs and 125 °C, a skewed crossing outside
+those, RST_N takes 2.15 µs from 1.71 V with the floor 51 mV below the trip, which stands open in
+`signoff/pending` as `near_trip_crossings`. On the okfall bench LOW empties the detector's node X,
 so OK falls with the monitor. Where the fast-fall path fires first, that is before VDD reaches
 OK's threshold, hence the negative figure at ff_hot. The detector's own pull-down is as slow as
 before.
@@ -129,7 +136,9 @@ core, its bias and the clamp extracted. All four drawn cells pass DRC (KLayout a
 extraction, and LVS refuses the planted fault `nwell_strap`. The planted faults `startup_open`,
 `divider_unit`, `seq_three_edges` and `por_unhooked` fail their rows. The runs at the crossings of
 the specification's ranges are recorded in `doc/crossings.md`. At two skewed crossings the
-monitor's threshold leaves its 1.10 to 1.50 V window (`monitor_crossings` in `signoff/pending`).
+monitor's threshold leaves its 1.10 to 1.50 V window (`monitor_crossings` in `signoff/pending`),
+and a collapse with 10 ns edges leaves RST_N at 0.17 to 0.35 V as VDD comes back through 0.8 V
+(`fast_collapse`).
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, every figure with its
 source, the main curves and the behavioural model's parameters.
 
@@ -172,6 +181,8 @@ and SIGNOFF ERROR exit non-zero.
 ## Operation
 
 The divider scales VDD by k = 0.2475 at code 4, and the comparator compares the tap with VREF.
+A 0.1 pF capacitor from VDD to the tap carries a fast fall to the comparator, which the resistor
+string alone passes on about 0.3 µs late at ss, −40 °C.
 When VDD falls through the falling trip, the comparator output CMP falls, PG falls and clears the
 sequencer's four flops at once, and RST_N falls. When VDD rises through the rising trip, CMP rises,
 and PG follows once CMP and OK have held high for about 4 µs. RDY, and with it RST_N, then rises on
@@ -179,8 +190,8 @@ the fourth rising CLK edge after PG. The first flop takes PG as its D, so the co
 depend on the clock's phase when PG rises. Code n trips at about 1.600 + (n − 4) × 0.015 V.
 
 Below about 1.3 V the comparator cannot be trusted, so the clamp's starvation detector holds OK
-low, and both PG and RST_N include OK and EN. OK rises for good at 1.26 to 1.40 V on a slow ramp up
-and falls again 30 to 50 mV lower. With EN low every branch but the monitor's is off, the taps float up
+low, and both PG and RST_N include OK and EN. OK rises for good at 1.26 to 1.41 V on a slow ramp up
+and falls again 44 to 56 mV lower. With EN low every branch but the monitor's is off, the taps float up
 to VDD, and OK, PG, RDY and RST_N are low. EN rising restarts the bias. The bias also starts by itself on a slow
 supply ramp with EN high.
 
@@ -195,8 +206,8 @@ and POR_N low while VDD is below its threshold, which rises at 1.19 to 1.40 V an
 empties FILT and the detector's node X through NMOS switches that work down to about 0.6 V, so
 the state after a collapse is the state after a power-up. A 0.8 pF capacitor from VDD catches a
 fast fall, which the monitor's nA nodes could not follow, and latches the monitor low after 0.3 to
-0.6 V of a 1 V/µs fall. A dip to 1.5 V with 1 V/µs edges asserts no reset when it lasts 1 µs or
-less at tt and ss_cold, and does when it lasts 3 µs. From 1.98 V at ff_hot even a 0.3 µs dip to
+0.6 V of a 1 V/µs fall. A dip to 1.5 V with 1 V/µs edges asserts no reset when it lasts 0.3 µs
+at tt and ss_cold, and does when it lasts 1 µs or more. From 1.98 V at ff_hot even a 0.3 µs dip to
 1.5 V asserts reset, because it is deeper than the fast-fall path's threshold there.
 `scripts/bor_por_sch.tcl` types out the monitor's schematic, because its two resistor strings are
 84 identical units.
@@ -205,11 +216,11 @@ less at tt and ss_cold, and does when it lasts 3 µs. From 1.98 V at ff_hot even
 
 ![bor_cmp layout](doc/bor_cmp.png)
 
-`layout/bor_cmp.tcl` draws bor_cmp from the kit's device generators in Magic (125 × 43 µm). The
-input pair is split into four units of 10/2.5 a device on a common centroid with dummies, in its
-own n-well strapped to CS. The NMOS mirrors share one interdigitated row of 3.6/6 units inside a
-p-tap ring, and the long LVT loads (L = 15 µm) sit in a mirror-symmetric row, M8 M7 M10 M9 between
-two dummies, in an n-well tied to C. The twelve tail units share the VDD row with the load-stage
+`layout/bor_cmp.tcl` draws bor_cmp from the kit's device generators in Magic (107 × 36 µm). The
+input pair is split into four units of 7/3.57 a device on a common centroid with dummies, in its
+own n-well strapped to CS. The NMOS mirrors share one interdigitated row of 3/5 units inside a
+p-tap ring, and the long LVT loads (L = 10.6 µm) sit in a mirror-symmetric row, M8 M7 M10 M9
+between two dummies, in an n-well tied to C. The twelve tail units share the VDD row with the load-stage
 tail and the park switches.
 
 `layout/bor_bias.tcl` (186 × 32 µm) and `layout/bor_clamp.tcl` (185 × 33 µm) draw the bias and the

@@ -155,9 +155,18 @@ is too shallow for the fast-fall path at every process, so RST_N waits for CMP. 
 from 1.98 V the path fires first. The 9 mV between the two floors moves RST_N by
 0.09 to 0.13 µs where the comparator decides.
 
+Thirty fixed-seed mismatch samples of the same fall from 1.98 V, with the floor 60 mV below each
+sample's own trip, at ss_cold and at tt, −40 °C
+(`signoff sim CROSS.toml drop --corner ss_cold,tt_cold --samples 30 --at vdd=1.98 --at
+below_trip=0.06 -j 8`, 2026-12-27), took RST_N low 1.18 to 1.45 µs (σ 0.067 µs) and 1.11 to
+1.35 µs (σ 0.061 µs) after VDD passed 50 mV below the trip.
+
 ## Supply monitor
 
-The monitor's own bench and the collapse and power-up benches were run at the twelve crossings
+The runs of this section were made before the comparator's change of 2026-12-27 for falls that
+settle just below the trip; the monitor has not changed since, and the section "The comparator at
+the crossings" above gives the present comparator. The monitor's own bench and the collapse and
+power-up benches were run at the twelve crossings
 with the scratch configuration above, brought up to date with the monitor and its benches, and
 with bias, core, clamp and monitor extracted except where a table says otherwise. The monitor's
 thresholds came from
@@ -260,19 +269,20 @@ of the power-up rows.
 ## Static trips
 
 The trip bench takes each trip in three passes, the last at 25 mV/ms through a window of 15 mV.
-Halving that rate moved each trip by 0.3 mV at each corner, against the 1 mV that defines a
-static trip (`signoff sim signoff/bor.toml trip --corner tt,ss_cold,ff_hot --samples 0`, once
-with `--at slow=25` and once with `--at slow=12.5`, core extracted).
+Halving that rate moved each trip by at most 0.25 mV at each corner, against the 1 mV that
+defines a static trip (the clean `.ci/run` of 2026-12-27 at 25 mV/ms, and `signoff sim
+signoff/bor.toml trip --corner tt,ss_cold,ff_hot --samples 0 --at slow=12.5 -j 3` on the same
+design, core extracted).
 
 | corner | falling trip at 25 and 12.5 mV/ms (V) | rising trip at 25 and 12.5 mV/ms (V) |
 |---|---|---|
-| tt | 1.6011, 1.6014 | 1.6317, 1.6314 |
-| ss_cold | 1.6047, 1.6050 | 1.6281, 1.6278 |
-| ff_hot | 1.5960, 1.5963 | 1.6378, 1.6375 |
+| tt | 1.5989, 1.5991 | 1.6342, 1.6340 |
+| ss_cold | 1.6002, 1.6003 | 1.6329, 1.6327 |
+| ff_hot | 1.6042, 1.6044 | 1.6295, 1.6293 |
 
 The core's own bench was checked the same way at 20 and 10 V/s on its input
-(`signoff sim signoff/bor_cmp.toml core --corner tt,ss_cold,ff_hot --at slow=20`, then
-`slow=10`). Each trip moved by 0.13 to 0.17 mV, against the 0.25 mV of its row.
+(`signoff sim signoff/bor_cmp.toml core --corner tt,ss_cold,ff_hot -j 3`, then with `--at
+slow=10`). Each trip moved by 0.10 to 0.11 mV, against the 0.25 mV of its row.
 
 ## Mismatch runs
 
@@ -310,11 +320,12 @@ is 0.76 mV inside the window, and the mean less three σ is 20.2 mV. That crossi
 the locked corners and no row judges samples there. At fs_hot_lo the falling trip spreads most,
 where the LVT pair has the least headroom over the mirror diodes.
 
-The OK margin was run the same way at tt (`signoff sim signoff/bor.toml lowrail --corner tt
---samples 30`). In no sample did CMP read falsely high above 0.5 V on the way up, so the margin
-is OK's own threshold, which rose for good at 1.251 to 1.359 V (σ 25 mV) and fell again at
-1.214 to 1.319 V. The highest PG/VDD between 1.2 V and the trip was 0.002 and the highest
-RST_N/VDD 2.0e-5.
+The OK margin was run the same way at tt on 2026-12-27 (`signoff sim signoff/bor.toml lowrail
+--corner tt --samples 30 -j 3`). In four samples CMP read falsely high on the way up at up to
+1.076 V, while OK was still low, which leaves margins of 0.240 to 0.284 V; in the other 26 it did
+not above 0.5 V, so the margin is OK's own threshold. OK rose for good at 1.313 to 1.387 V (σ
+19 mV) and fell again at 1.253 to 1.329 V. The highest PG/VDD between 1.2 V and the trip was
+0.0017 and the highest RST_N/VDD 0.0010.
 
 ## Tail start-up check
 
@@ -410,7 +421,27 @@ new run gives 1.5283 V for both. The 12 drop runs took 460 s of CPU instead of 1
 12 collapse runs 292 s instead of about 750 s. The next clean run of `.ci/run`, with the droop bench's 24
 runs added, took 22 min 55 s (spec 1048 s, faults 292 s), and a later one of the same benches,
 with the same figures, 27 min 25 s (spec 1204 s, faults 402 s): the machine's own speed moves a
-run by some 20 %.
+run by some 20 %. The clean run of 2026-12-27, with the drop deck's faster return, the rows
+`assert_near_trip` and `collapse_fast_hold` and the sped-up comparator, took 17 min 35 s (spec
+899 s, faults 131 s).
+
+### The drop deck's faster return
+
+The drop deck finds the falling trip on a 1 V/ms dip to 1.5 V and used to return at the same
+rate. The return now takes 10 V/ms, which cuts 0.19 to 0.43 ms of simulated time from every drop
+run; the trip is still taken on the way down. Both decks were run on the same design at the three
+corners, from 1.71 and 1.98 V, the old one from a scratch configuration that names a copy of it
+(`signoff sim OLD.toml drop --corner tt,ss_cold,ff_hot --at vdd=1.71,1.98 -j 3`), the new one in
+the clean `.ci/run` of 2026-12-27. Times in µs, from 1.71 and 1.98 V:
+
+| corner | `assert_delay`, old deck | new deck | `assert_shallow`, old deck | new deck |
+|---|---|---|---|---|
+| tt | 0.3528, 0.0862 | 0.3528, 0.0860 | 0.5938, 0.7392 | 0.5938, 0.7396 |
+| ss_cold | 0.5270, 0.1456 | 0.5270, 0.1456 | 0.6171, 0.7756 | 0.6171, 0.7761 |
+| ff_hot | 0.2735, 0.0156 | 0.2735, 0.0158 | 0.6370, 0.7586 | 0.6370, 0.7587 |
+
+No figure moved by more than 0.5 ns. The CPU time was not compared, because the old deck ran
+beside other work.
 
 ### The sequencer at long steps
 

@@ -316,12 +316,12 @@ Node voltages written out from the same deck at VDD 1.45 V put CS at 0.577 V and
 (28 mV at ss, −40 °C). A and B then cross 1.91 µs after VDD reaches its floor, against 0.69 µs at
 ss, −40 °C.
 
-Not mended yet. The section above already tried the two direct cures for the hysteresis at this
+It was not mended then. The section above had already tried the two direct cures for the hysteresis at this
 crossing: a lower NMOS diode voltage (wider or LVT mirrors) cut the hysteresis at ff_hot to 12.8
 to 18.6 mV, and a narrower pair costs matching. A cure that keeps both would raise the pair's
 headroom without the mirrors' output conductance, for example a pair of higher threshold with
 the same area, or a short cascode under the pair; each needs the 300-sample run again. The item
-stands in `signoff/pending` as `shallow_crossings`.
+stood in `signoff/pending` as `shallow_crossings`.
 
 Attempt 1, a regular-VT pair (pfet_01v8 34/2.94 in place of the LVT pair, nothing else changed),
 was run on the schematic against the present core on the schematic, from a scratch copy
@@ -370,6 +370,11 @@ window's centre. Between the two values of α the hysteresis moves by about 3.4 
 2 mV at fs, 125 °C for each 0.01 of α, so an α near 1.16 would put fs, 125 °C near 20 mV and tt
 near 42 mV, an estimate from these two runs and not a run. That leaves little room for the
 300-sample spread at either end. Left.
+
+The comparator of the section "Late assertion on a shallow fall from 1.98 V at −40 °C" meets
+`assert_shallow` here, with CMP 1.31 and 1.55 µs at fs, 125 °C (crossing runs of 2026-12-27): its
+narrower pair lifts CS and its lighter loads and mirrors decide sooner. The same crossing still
+misses on a fall that settles just below the trip (`near_trip_crossings` in `signoff/pending`).
 
 ## Late assertion on a shallow fall from 1.98 V at −40 °C
 
