@@ -161,6 +161,20 @@ sample's own trip, at ss_cold and at tt, −40 °C
 below_trip=0.06 -j 8`, 2026-12-27), took RST_N low 1.18 to 1.45 µs (σ 0.067 µs) and 1.11 to
 1.35 µs (σ 0.061 µs) after VDD passed 50 mV below the trip.
 
+Deeper floors were run from 1.98 V at −40 °C, where the fall is shallowest for the fast-fall path
+(`signoff sim CROSS.toml drop --corner ss_cold,tt_cold,ff_cold --samples 0 --at vdd=1.98 --at
+below_trip=0.07,0.085,0.1,0.13 -j 2`, 2026-12-27). RST_N falls sooner the deeper the floor, and
+from 100 mV below the trip the fast-fall path fires at each of the three:
+
+| floor below the trip | ss_cold | tt, −40 °C | ff, −40 °C |
+|---|---|---|---|
+| 51 mV | 1.43 µs | 1.35 µs | 1.30 µs |
+| 60 mV | 1.30 µs | 1.22 µs | 1.18 µs |
+| 70 mV | 1.18 µs | 1.11 µs | 0.43 µs |
+| 85 mV | 1.03 µs | 0.98 µs | 0.22 µs |
+| 100 mV | 0.55 µs | 0.30 µs | 0.15 µs |
+| 130 mV | 0.23 µs | 0.15 µs | 0.11 µs |
+
 ## Supply monitor
 
 The runs of this section were made before the comparator's change of 2026-12-27 for falls that
