@@ -37,7 +37,8 @@ netlists.
 ## Results
 
 Every figure below comes from `signoff run signoff/bor.toml` through `.ci/run` on a clean clone,
-run on 2026-12-27 (17 min 35 s of wall time on 8 cores; `signoff/bor_cmp.toml` SIGNOFF PASS, and
+run on 2026-12-27 (14 min 50 s of wall time on 8 cores by `time bash .ci/run`, and 17 min 35 s with
+the same figures on an earlier clean run; `signoff/bor_cmp.toml` SIGNOFF PASS, and
 `signoff/bor.toml` SIGNOFF OPEN with `droop_hold` its one open row), with
 bor_bias, bor_cmp, bor_clamp and bor_por extracted from their layouts
 (wiring capacitance) and the divider and sequencer simulated from their schematics with the kit's

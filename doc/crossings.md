@@ -437,7 +437,8 @@ runs added, took 22 min 55 s (spec 1048 s, faults 292 s), and a later one of the
 with the same figures, 27 min 25 s (spec 1204 s, faults 402 s): the machine's own speed moves a
 run by some 20 %. The clean run of 2026-12-27, with the drop deck's faster return, the rows
 `assert_near_trip` and `collapse_fast_hold` and the sped-up comparator, took 17 min 35 s (spec
-899 s, faults 131 s).
+899 s, faults 131 s), and a later clean run of the same design with the same figures 14 min 50 s
+(spec 762 s, faults 104 s).
 
 ### The drop deck's faster return
 

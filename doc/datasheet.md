@@ -119,7 +119,8 @@ asserted by the comparator at every corner.
 ## Characteristics
 
 Every figure comes from `signoff run` on each configuration in `signoff/`, run on 2026-12-27
-through `.ci/run` on a clean clone (17 min 35 s on 8 cores). The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V,
+through `.ci/run` on a clean clone (14 min 50 s on 8 cores; 17 min 35 s with the same figures on an
+earlier clean run). The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V,
 −40 °C, high poly resistance and capacitance) and ff_hot (ff, 1.98 V, 125 °C, low resistance and
 capacitance). Rows taken at 1.71 and 1.98 V show the worse of the two supplies. Rows marked (own)
 are the project's additions to the specification. The source column says what was simulated:
