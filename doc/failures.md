@@ -539,6 +539,18 @@ bor_por must be redrawn with it and every row run on its extraction. On the sche
 `por_unhooked` did not make `collapse_hold` fail at tt, with the old monitor as with B2, so the
 fault must be checked again on the redrawn monitor.
 
+## Reset left part-high after a collapse with 10 ns edges
+
+The collapse bench with edges of 10 and 100 ns (`signoff sim signoff/bor.toml collapse --corner
+tt,ss_cold,ff_hot --at floor_v=0 --at rest=1u --at fall=10n,100n`, bias, core, clamp and monitor
+extracted, 2026-12-27) read RST_N/VDD of 0.36, 0.41 and 0.21 at tt, ss_cold and ff_hot with
+10 ns edges as VDD came back through 0.8 V, and 0.33 at ss_cold with 100 ns edges, against the
+0.1 that `collapse_hold` sets for 1 V/µs edges. The waveform at tt shows RST_N at 0.23 V with
+VDD at 0 V and 0.26 to 0.30 V on the way back, until the RST_N gate pulls it out near 1.5 V.
+Cause, read from the waveform and not probed further: so fast a fall leaves charge on RST_N
+that nothing can remove while VDD is near 0 V. Every release still counted four edges. Not
+mended; it stands in `signoff/pending` as `fast_collapse`.
+
 ## Planted monitor fault masked by the detector
 
 The first planted fault took LOWB off PG and FILT only. The collapse rows still passed at every
@@ -610,6 +622,11 @@ rest=1u --at fall=300n`). The fault now names that row.
 - The model bench first failed on the monitor's deck, because the hd buffer that loads POR_N was
   not in the netlist that signoff gives a command bench. The bench now lists
   sky130_fd_sc_hd__buf_4 among its cells.
+- `make curves` drew the datasheet's collapse figure from the first tt run of the collapse
+  bench by name. Once the row `collapse_fast_hold` added a run with 0.3 µs edges, that run sorted
+  first and the figure showed it under a caption of 1 V/µs. `scripts/curves.py` now takes the one
+  tt run whose folder names no edge time and stops when there is not exactly one (seen in the
+  picture of `make curves` of 2026-12-27).
 - The collapse deck first took the later of the CMP and POR_N rises as its release reference.
   With an ideal stand-in for the monitor, CMP never fell at tt on the collapse to 0 V, and the
   count read five edges, because the edge fell while OK and the wake filter were still coming up.
